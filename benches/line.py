@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from secdl_meas import clocked_record, lag_periods, order_errors
+
+RESET_RELEASE = 16e-9
+DISCARD = 8
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--print", dest="table", metavar="FOLDER",
+                        help="print the delayed samples beside the input")
+    args = parser.parse_args()
+    folder = Path(args.table or os.environ["SIGNOFF_DIR"])
+    record = clocked_record(folder / "line.txt", RESET_RELEASE)
+    u, y = record.u, record.y
+
+    fit = lag_periods(u, y, discard=DISCARD)
+    errors = order_errors(u, y, discard=DISCARD)
+    if args.table:
+        print(f"{'edge_ns':>8} {'input_mv':>9} {'output_mv':>10} {'input_3_periods_before_mv':>26}")
+        for n in range(DISCARD, len(u)):
+            print(f"{record.edges[n] * 1e9:8.2f} {u[n] * 1e3:9.1f} {y[n] * 1e3:10.1f} {u[n - 3] * 1e3:26.1f}")
+    print(f"lag_periods = {fit.lag}")
+    print(f"order_errors = {errors}")
+    print(f"gain = {fit.gain:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,19 @@
+mismatch: ramp with each cell sampled six times
+.include $ROOT/benches/harness.inc
+.include $ROOT/benches/ring.inc
+
+* reset released at 11 ns, ramp across the 24 counted sampling instants
+vclk clk_src 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+vrst rst_src 0 pwl(0 0 11n 0 11.05n {vdd})
+vvd vd 0 pwl(0 -0.3 35n -0.3 155n 0.3)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(vd) v(clk) v(out_p) v(out_n) v(xdut.smpb)
+tran 50p 169n
+wrdata mismatch.txt v(vd) v(clk) v(out_p) v(out_n) v(xdut.smpb)
+.endc
+.end

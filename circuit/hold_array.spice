@@ -1,0 +1,52 @@
+* junctions: 0.29 um stripes, drain on the inner stripes
+.subckt hold_array xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3
++ bpb0 bpb1 bpb2 bpb3 smpb rd0 rd1 rd2 rd3 vrd vdd vss
+
+* hold capacitors, 1 pF per side and cell
+xcp0 hp0 xp0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcp1 hp1 xp1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcp2 hp2 xp2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcp3 hp3 xp3 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn0 hn0 xn0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn1 hn1 xn1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn2 hn2 xn2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn3 hn3 xn3 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* met3 plate to substrate, estimate until drawn
+cxp0 xp0 vss 8f
+cxp1 xp1 vss 8f
+cxp2 xp2 vss 8f
+cxp3 xp3 vss 8f
+cxn0 xn0 vss 8f
+cxn1 xn1 vss 8f
+cxn2 xn2 vss 8f
+cxn3 xn3 vss 8f
+
+* cell bottom-plate switches, about 60 ohm at ss_cold
+xbp0 hp0 bpb0 sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xbp1 hp1 bpb1 sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xbp2 hp2 bpb2 sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xbp3 hp3 bpb3 sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xbn0 hn0 bpb0 sn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xbn1 hn1 bpb1 sn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xbn2 hn2 bpb2 sn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xbn3 hn3 bpb3 sn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* global sampling switches, one per side, 30 ohm at ss_cold
+xgp sp smpb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xgn sn smpb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+
+* shared node wiring to the four cells, estimate
+csp sp vss 15f
+csn sn vss 15f
+
+* read switches to vrd, 200 ohm at ss_cold
+xrp0 xp0 rd0 vrd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xrp1 xp1 rd1 vrd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xrp2 xp2 rd2 vrd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xrp3 xp3 rd3 vrd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xrn0 xn0 rd0 vrd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xrn1 xn1 rd1 vrd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xrn2 xn2 rd2 vrd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xrn3 xn3 rd3 vrd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+.ends hold_array

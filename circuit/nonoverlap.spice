@@ -1,0 +1,122 @@
+* junctions: 0.29 um stripes beyond the gate on each side
+.subckt nol_inv in out vdd vss wn=0.42 wp=0.84
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends nol_inv
+
+* long-channel inverter for the delay line
+.subckt nol_slow in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends nol_slow
+
+.subckt nol_nand2 a b out vdd vss wn=0.6 wp=0.84
+xa out a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends nol_nand2
+
+.subckt nol_nor2 a b out vdd vss wn=0.6 wp=2.0
+xa out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends nol_nor2
+
+.subckt nol_nand3 a b c out vdd vss wn=0.8 wp=0.84
+xa out a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xb m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xc m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends nol_nand3
+
+.subckt nol_nand4 a b c d out vdd vss wn=1.0 wp=0.84
+xa out a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xb m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xc m2 c m3 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xd m3 d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpd out d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends nol_nand4
+
+* one cell: clamp and track in its own period, read in the period of the cell below
+.subckt nol_cell sel sel_read read_ok smpb_low rst_n pump trk bpb rd rdb vdd vss
+
+* clamp in its own period or in reset, only with smpb low and the read gate off
+xseln sel sel_n vdd vss nol_inv
+xtrack sel_n rst_n track vdd vss nol_nand2
+xclamp track smpb_low rdb clamp_n vdd vss nol_nand3
+xclampinv clamp_n bpb_n vdd vss nol_inv wn=0.6 wp=1.2
+xbpb bpb_n bpb vdd vss nol_inv wn=1.5 wp=3.5
+
+* trk rises four stages after bpb falls and drops with it, and in reset only while pump is high
+xdly1 bpb_n d1 vdd vss nol_inv
+xdly2 d1 d2 vdd vss nol_inv
+xdly3 d2 d3 vdd vss nol_inv
+xdly4 d3 d4 vdd vss nol_inv
+xtrkgate bpb_n d4 pump trk_n vdd vss nol_nand3 wn=1.5 wp=1.2
+xtrk trk_n trk vdd vss nol_inv wn=3.0 wp=7.0
+xtrksense trk trk_low vdd vss nol_inv
+
+* read needs the gap over, reset off, bpb high and trk low
+xread sel_read read_ok bpb trk_low rd_n vdd vss nol_nand4 wn=2.0 wp=1.5
+xrd rd_n rd vdd vss nol_inv wn=2.5 wp=6.0
+* rdb follows the rd node so it never leads it
+xrdb rd rdb vdd vss nol_inv wn=1.0 wp=2.5
+.ends nol_cell
+
+.subckt nonoverlap clk rst_n sel0 sel1 sel2 sel3 smpb trk0 trk1 trk2 trk3 bpb0 bpb1 bpb2 bpb3
++ rd0 rd1 rd2 rd3 rdb0 rdb1 rdb2 rdb3 rst rstb vdd vss
+
+* clock input and delay line
+xck1 clk ck_n vdd vss nol_inv
+xck2 ck_n ck vdd vss nol_inv wn=0.8 wp=1.6
+xl1 ck l1 vdd vss nol_slow
+xl2 l1 l2 vdd vss nol_slow
+xl3 l2 l3 vdd vss nol_slow
+xl4 l3 l4 vdd vss nol_slow
+xl5 l4 l5 vdd vss nol_slow
+xl6 l5 l6 vdd vss nol_slow
+xl7 l6 l7 vdd vss nol_slow
+xl8 l7 l8 vdd vss nol_slow
+xl9 l8 l9 vdd vss nol_slow
+xl10 l9 l10 vdd vss nol_slow
+xl11 l10 l11 vdd vss nol_slow
+
+* gap: from ck rising until the line turns, sets smpb and holds every read off
+xgap ck_n l10 gap vdd vss nol_nor2 wn=1.0 wp=3.0
+xsmpbgate ck l11 rst_n smpb_n vdd vss nol_nand3 wn=1.2 wp=1.2
+xsmpb1 smpb_n smpb_a vdd vss nol_inv wn=0.8 wp=2.0
+xsmpb2 smpb_a smpb_b vdd vss nol_inv wn=2.5 wp=6.0
+xsmpb3 smpb_b smpb vdd vss nol_inv wn=8.0 wp=20.0
+* three sensing stages keep bpb 50 ps behind smpb at ff_hot
+xsense1 smpb sense1 vdd vss nol_inv
+xsense2 sense1 sense2 vdd vss nol_inv
+xsense3 sense2 smpb_low vdd vss nol_inv
+
+* reset pulse once every read gate is off, ending a stage before the gap
+xalloff rdb0 rdb1 rdb2 rdb3 all_off_n vdd vss nol_nand4
+xalloffinv all_off_n all_off vdd vss nol_inv
+xrstgate l2 l9 all_off rst_pulse_n vdd vss nol_nand3
+xrst rst_pulse_n rst vdd vss nol_inv wn=1.0 wp=2.5
+xrstb rst rstb vdd vss nol_inv wn=0.6 wp=1.5
+
+* reset input, which also holds every read off
+xrin1 rst_n rst_in_n vdd vss nol_inv
+xrin2 rst_in_n rst_i vdd vss nol_inv
+xreadok gap rst_in_n read_ok vdd vss nol_nor2 wn=1.2 wp=4.0
+
+* in reset every cell tracks while clk is low, so the bootstrap capacitors recharge while clk is high
+xpump rst_in_n ck pump vdd vss nol_nand2
+
+* cells
+xc0 sel0 sel3 read_ok smpb_low rst_i pump trk0 bpb0 rd0 rdb0 vdd vss nol_cell
+xc1 sel1 sel0 read_ok smpb_low rst_i pump trk1 bpb1 rd1 rdb1 vdd vss nol_cell
+xc2 sel2 sel1 read_ok smpb_low rst_i pump trk2 bpb2 rd2 rdb2 vdd vss nol_cell
+xc3 sel3 sel2 read_ok smpb_low rst_i pump trk3 bpb3 rd3 rdb3 vdd vss nol_cell
+.ends nonoverlap

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had no part in it. They worked
+concrete cases by hand and reported only faults that they could show. The table keeps
+each finding, what was done about it, and the run that covers it. A second reading of
+the plan added case S1. Status names the last run of each covering bench; a row whose
+figure is still unmet at some corner stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In read, h and g float and the hold capacitor sits in series, so the read-gate and
+       read-switch noise is filtered only by the follower's output pole. With 100 fF per
+       output the total reached 500 to 600 uV.
+     - blocks noise
+     - Each output carries at least 300 fF (output MIM plus adder load). Read gates are at
+       most 500 ohm, read switches at most 200 ohm, and the follower runs at 160 uA. The
+       estimate integrates read-state ``.noise`` to 40 GHz and adds the sampled kT/C and
+       the reset share.
+     - ``noise`` at tt; ``line`` settling at every corner
+   * - R2
+     - Read leaves x at ``vrd`` while the boosted gate heads for the input plus 1.8 V, so
+       gate-drain reached 2.1 to 2.4 V. Turning ``trk`` on first lifted h above vdd instead.
+     - blocks switch_stress
+     - h is clamped to vdd at least 50 ps before ``trk`` rises, which lifts x to near the
+       cell's previous sample, and the boost is limited to 1.6 V at ff_hot by the ratio of
+       the bootstrap MIM to the gate-node parasitic.
+     - ``switch_stress`` on ``line`` (ramp, bin-8 sine, full-scale step)
+   * - R3
+     - Each cell's sampling edge came through its own ring output, flip-flop, wire and
+       driver. A cell 20 ps late gives 50 dBc at bin 31, and ``d_cosim`` switches every
+       output at one instant, so no bench would see it.
+     - blocks SFDR on silicon
+     - One global bottom-plate switch per side opens on the clock through one shared path.
+       Each cell's own switch opens at least 50 ps later.
+     - project row ``sfdr_skewed_ring`` on ``sfdr_skew``, and a goal within 1 dB of ``sfdr``
+   * - R4
+     - The reset level ``vcm`` followed a PMOS diode while g follows an NMOS threshold. At
+       ss_cold they differed by 0.45 V and a third of the previous sample stayed on g.
+     - degrades SFDR
+     - The read mux shorts ``gp`` to ``gn`` in each gap, so each stays at its own common
+       mode. ``vcm`` is not generated.
+     - ``sample_order`` and ``sfdr`` at ss_cold
+   * - R5
+     - "Read while ``sel[k-1]``" also fits a downward ring, which gives one period of delay.
+     - minor
+     - The ring rotates upward from reset state ``0001``. Cell k is read while
+       ``sel[k+3 mod 4]`` is high.
+     - ``delay``
+   * - R6
+     - At bin 7 the largest spur can be near 50 uV, below the solver's tolerance on a 1.4 V
+       node, so model agreement would compare residue.
+     - blocks model_agreement
+     - The agreement row runs at 0.6 Vpp, and the ``sfdr`` deck's tolerance is proven by a
+       rerun at ten times tighter tolerance.
+     - ``model_agreement`` (not built yet); recorded tolerance rerun of ``sfdr``
+   * - R7
+     - Planted faults rerun their row at every corner, and the tight tolerance raises the
+       step count about 4.6 times. The CPU budget left neither out.
+     - degrades margin
+     - The planted circuit fault aims at the ``line`` deck. The mismatch deck runs 34
+       periods. Bench ``minutes`` come from the first whole-line runs.
+     - CI time in the README
+   * - R8
+     - Three third-order terms at -62 dBc add to 52.5 dBc in one bin. The gap was
+       budgeted at 0.4 ns. A droop bench that stops the clock and reads h measures 23 times
+       too much.
+     - degrades margin
+     - Each third-order term is budgeted at -68 dBc, the gap at 0.6 ns (tt) and 1.0 ns
+       (ss_cold), and droop is taken from a cell's read-out after three extra held periods
+       against its unheld read-out.
+     - ``sfdr``, ``delay``, ``droop``
+   * - R9
+     - At start-up the bootstrap capacitors are empty and the first outputs come from cells
+       that never sampled.
+     - minor
+     - Every deck holds ``rst_n`` low for at least two periods and discards its first eight
+       output samples.
+     - ``function_typ``, ``sample_order``
+   * - S1
+     - During a long reset the ring holds ``0001``, so cell 1 stays in read with h floating.
+       Leakage can move h to either rail, and the first track after release then
+       overstresses the input switch or lifts x above 1.98 V.
+     - blocks switch_stress
+     - While ``rst_n`` is low the non-overlap generator puts every cell in track: every h
+       is clamped to vdd and every x follows the input through its bootstrapped switch.
+       The ``line`` deck starts from hold nodes set apart by ``.ic`` and takes ``stress_v``
+       from reset release.
+     - ``switch_stress`` on ``line``

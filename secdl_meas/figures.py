@@ -1,0 +1,98 @@
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from .samples import _pair, _vector
+from .waveform import MeasurementError
+
+
+class Sfdr(NamedTuple):
+    dbc: float
+    spur_bin: int
+
+
+class CellFit(NamedTuple):
+    gains: np.ndarray
+    offsets: np.ndarray
+    gain_spread_pct: float
+    gain_cell: int
+    offset_mv: float
+    offset_cell: int
+
+
+def sfdr(samples, fundamental_bin, length=64):
+    """SFDR in dBc of a coherent record, no window, spurs searched over bins 1 to N/2."""
+    samples = _vector(samples, "samples")
+    if samples.size != length:
+        raise MeasurementError(f"record has {samples.size} samples, expected {length}")
+    if length < 4 or length % 2:
+        raise MeasurementError(f"record length must be even and at least 4, got {length}")
+    half = length // 2
+    if int(fundamental_bin) != fundamental_bin or not 1 <= fundamental_bin <= half - 1:
+        raise MeasurementError(f"fundamental bin {fundamental_bin} is not in 1..{half - 1}")
+    fundamental_bin = int(fundamental_bin)
+
+    # one-sided power, where the Nyquist bin has no mirror image and is not doubled
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    power[1:half] *= 2.0
+
+    fundamental = power[fundamental_bin]
+    if fundamental == 0:
+        raise MeasurementError(f"no power in fundamental bin {fundamental_bin}")
+    spurs = power.copy()
+    spurs[0] = spurs[fundamental_bin] = -1.0
+    spur_bin = int(np.argmax(spurs))
+    if spurs[spur_bin] == 0:
+        return Sfdr(math.inf, spur_bin)
+    return Sfdr(float(10.0 * np.log10(fundamental / spurs[spur_bin])), spur_bin)
+
+
+def worst_cell(values):
+    """Largest signed deviation from the mean and its cell, the lower cell on a tie."""
+    values = _vector(values, "values")
+    deviation = values - values.mean()
+    magnitude = np.abs(deviation)
+
+    # rounding in the mean can split an exact tie, so near-equal magnitudes count as equal
+    largest = magnitude.max()
+    cell = int(np.flatnonzero(magnitude >= largest * (1 - 1e-9))[0])
+    return float(deviation[cell]), cell
+
+
+def cell_fit(u, y, phase=0, cells=4):
+    """Fit y = g*u + o per cell, where sample n belongs to cell (n + phase) mod cells."""
+    u, y = _pair(u, y)
+    cell_of = (np.arange(u.size) + phase) % cells
+    gains = np.empty(cells)
+    offsets = np.empty(cells)
+    for cell in range(cells):
+        x = u[cell_of == cell]
+        if x.size < 3 or np.unique(x).size < 2:
+            raise MeasurementError(
+                f"cell {cell} has {x.size} samples with {np.unique(x).size} distinct inputs, "
+                "needs at least 3 samples and 2 inputs")
+        design = np.column_stack([x, np.ones_like(x)])
+        (gains[cell], offsets[cell]), *_ = np.linalg.lstsq(design, y[cell_of == cell], rcond=None)
+
+    mean_gain = gains.mean()
+    if mean_gain == 0:
+        raise MeasurementError("mean cell gain is zero")
+    gain_deviation, gain_cell = worst_cell(gains)
+    offset_deviation, offset_cell = worst_cell(offsets)
+    return CellFit(
+        gains=gains,
+        offsets=offsets,
+        gain_spread_pct=gain_deviation / mean_gain * 100.0,
+        gain_cell=gain_cell,
+        offset_mv=offset_deviation / mean_gain * 1000.0,
+        offset_cell=offset_cell,
+    )
+
+
+def droop_mv(unheld, held):
+    unheld = _vector(unheld, "unheld")
+    held = _vector(held, "held")
+    if unheld.size != held.size:
+        raise MeasurementError(f"unheld has {unheld.size} samples, held has {held.size}")
+    return float(np.max(np.abs(held - unheld)) * 1000.0)

@@ -1,0 +1,158 @@
+import math
+
+import numpy as np
+import pytest
+
+from secdl_meas import MeasurementError, cell_fit, droop_mv, sfdr, worst_cell
+
+N = 64
+n = np.arange(N)
+
+
+def tone(amplitude, bin_index, phase=0.3):
+    return amplitude * np.sin(2 * math.pi * bin_index * n / N + phase)
+
+
+# sfdr
+
+def test_sfdr_known_spur():
+    record = tone(0.3, 7) + tone(0.3e-3, 21, phase=1.1) + 0.02
+    result = sfdr(record, 7)
+    assert result.dbc == pytest.approx(60.0, abs=0.1)
+    assert result.spur_bin == 21
+
+
+def test_sfdr_halved_fundamental():
+    spur = tone(0.3e-3, 21, phase=1.1)
+    full = sfdr(tone(0.3, 7) + spur, 7).dbc
+    half = sfdr(tone(0.15, 7) + spur, 7).dbc
+    assert full - half == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert full - half == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("spur_bin", [1, 2, 14, 31])
+def test_sfdr_finds_spur(spur_bin):
+    record = tone(0.3, 7) + tone(0.003, spur_bin) + tone(0.001, 9)
+    result = sfdr(record, 7)
+    assert result.spur_bin == spur_bin
+    assert result.dbc == pytest.approx(40.0, abs=0.1)
+
+
+def test_sfdr_nyquist_spur():
+    # the sample sequence alternates +-b, which has power b^2 rather than b^2/2
+    b = 0.003
+    record = tone(0.3, 7) + b * (-1.0) ** n
+    result = sfdr(record, 7)
+    assert result.spur_bin == N // 2
+    assert result.dbc == pytest.approx(10 * math.log10(0.3**2 / 2 / b**2), abs=0.01)
+
+
+@pytest.mark.parametrize("fundamental_bin", [0, 32, 40, -1, 6.5])
+def test_sfdr_rejects_bin(fundamental_bin):
+    with pytest.raises(MeasurementError, match="fundamental bin"):
+        sfdr(tone(0.3, 7), fundamental_bin)
+
+
+@pytest.mark.parametrize("length", [63, 65, 128])
+def test_sfdr_rejects_length(length):
+    with pytest.raises(MeasurementError, match="expected 64"):
+        sfdr(np.sin(2 * math.pi * 7 * np.arange(length) / 64), 7)
+
+
+# worst cell
+
+@pytest.mark.parametrize(
+    "values, deviation, cell",
+    [
+        ([1.05, 1.0, 1.0, 1.0], 0.0375, 0),
+        ([1.0, 1.0, 1.0, 1.05], 0.0375, 3),
+        ([0.95, 1.0, 1.0, 1.0], -0.0375, 0),
+        ([1.0, 1.0, 1.0, 0.95], -0.0375, 3),
+        ([1.0, 1.04, 0.97, 0.99], 0.04, 1),
+        ([1.0, 0.96, 1.03, 1.01], -0.04, 1),
+    ],
+)
+def test_worst_cell(values, deviation, cell):
+    result = worst_cell(values)
+    assert result[0] == pytest.approx(deviation)
+    assert result[1] == cell
+
+
+@pytest.mark.parametrize("values, deviation", [([1.0, 2.0, 0.0, 1.0], 1.0), ([1.0, 0.0, 2.0, 1.0], -1.0)])
+def test_worst_cell_tie_takes_lower_index(values, deviation):
+    assert worst_cell(values) == (pytest.approx(deviation), 1)
+
+
+# per-cell fit
+
+def cell_outputs(gains, offsets, phase=0, count=64, seed=5):
+    u = np.random.default_rng(seed).uniform(-0.3, 0.3, count)
+    cell = (np.arange(count) + phase) % 4
+    return u, np.asarray(gains)[cell] * u + np.asarray(offsets)[cell]
+
+
+@pytest.mark.parametrize("phase", [0, 1, 3])
+def test_cell_fit_known(phase):
+    gains = [1.0, 1.02, 0.97, 1.01]
+    offsets = [0.0, 0.003, -0.002, 0.001]
+    u, y = cell_outputs(gains, offsets, phase)
+    result = cell_fit(u, y, phase=phase)
+    assert result.gains == pytest.approx(gains, abs=1e-12)
+    assert result.offsets == pytest.approx(offsets, abs=1e-12)
+    assert result.gain_spread_pct == pytest.approx(-3.0)
+    assert result.gain_cell == 2
+
+    # cells 1 and 2 tie at 2.5 mV from the mean offset
+    assert result.offset_mv == pytest.approx(2.5)
+    assert result.offset_cell == 1
+
+
+@pytest.mark.parametrize(
+    "gains, offsets, spread, gain_cell, offset_mv, offset_cell",
+    [
+        ([1.08, 1.0, 1.0, 1.0], [0.0, 0.0, 0.0, -0.004], 6.0 / 1.02, 0, -3.0 / 1.02, 3),
+        ([1.0, 1.0, 1.0, 0.92], [0.004, 0.0, 0.0, 0.0], -6.0 / 0.98, 3, 3.0 / 0.98, 0),
+    ],
+)
+def test_cell_fit_worst_first_and_last(gains, offsets, spread, gain_cell, offset_mv, offset_cell):
+    u, y = cell_outputs(gains, offsets)
+    result = cell_fit(u, y)
+    assert result.gain_spread_pct == pytest.approx(spread)
+    assert result.gain_cell == gain_cell
+    assert result.offset_mv == pytest.approx(offset_mv)
+    assert result.offset_cell == offset_cell
+
+
+def test_cell_fit_sees_swapped_cell():
+    u, y = cell_outputs([1.0] * 4, [0.0] * 4)
+    assert abs(cell_fit(u, y).gain_spread_pct) < 1e-9
+
+    # cell 2 reads out the sample of cell 1 and the other way round
+    swapped = y.copy()
+    swapped[1::4], swapped[2::4] = y[2::4], y[1::4]
+    result = cell_fit(u, swapped)
+    assert result.gain_cell in (1, 2)
+    assert result.gain_spread_pct < -20.0
+    assert result.gains[[0, 3]] == pytest.approx([1.0, 1.0])
+
+
+def test_cell_fit_needs_samples():
+    u, y = cell_outputs([1.0] * 4, [0.0] * 4, count=8)
+    with pytest.raises(MeasurementError, match="cell 0 has 2 samples"):
+        cell_fit(u, y)
+    u, y = cell_outputs([1.0] * 4, [0.0] * 4, count=16)
+    u[2::4] = 0.1
+    with pytest.raises(MeasurementError, match="cell 2 .* 1 distinct"):
+        cell_fit(u, y)
+
+
+# droop
+
+def test_droop():
+    unheld = np.array([0.10, -0.20, 0.25, 0.0])
+    held = unheld + np.array([0.0002, -0.0015, 0.0009, 0.0])
+    assert droop_mv(unheld, held) == pytest.approx(1.5)
+    with pytest.raises(MeasurementError):
+        droop_mv(unheld, held[:-1])
+    with pytest.raises(MeasurementError):
+        droop_mv([], [])
