@@ -24,6 +24,17 @@ xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 xpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends nol_nor2
 
+.subckt nol_nor4 a b c d out vdd vss wn=0.5 wp=3.0
+xa out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xc out c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xd out d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc m3 c m2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpd out d m3 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends nol_nor4
+
 .subckt nol_nand3 a b c out vdd vss wn=0.8 wp=0.84
 xa out a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xb m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -64,7 +75,7 @@ xtrk trk_n trk vdd vss nol_inv wn=3.0 wp=7.0
 xtrksense trk trk_low vdd vss nol_inv
 
 * read needs the gap over, reset off, bpb high and trk low
-xread sel_read read_ok bpb trk_low rd_n vdd vss nol_nand4 wn=2.0 wp=1.5
+xread sel_read read_ok bpb trk_low rd_n vdd vss nol_nand4 wn=2.0 wp=3.0
 xrd rd_n rd vdd vss nol_inv wn=2.5 wp=6.0
 * rdb follows the rd node so it never leads it
 xrdb rd rdb vdd vss nol_inv wn=1.0 wp=2.5
@@ -74,7 +85,7 @@ xrdb rd rdb vdd vss nol_inv wn=1.0 wp=2.5
 + rd0 rd1 rd2 rd3 rdb0 rdb1 rdb2 rdb3 rst rstb vdd vss
 
 * clock input and delay line
-xck1 clk ck_n vdd vss nol_inv
+xck1 clk ck_n vdd vss nol_inv wn=1.0 wp=2.0
 xck2 ck_n ck vdd vss nol_inv wn=0.8 wp=1.6
 xl1 ck l1 vdd vss nol_slow
 xl2 l1 l2 vdd vss nol_slow
@@ -87,10 +98,18 @@ xl8 l7 l8 vdd vss nol_slow
 xl9 l8 l9 vdd vss nol_slow
 xl10 l9 l10 vdd vss nol_slow
 xl11 l10 l11 vdd vss nol_slow
+xl12 l11 l12 vdd vss nol_slow
+xl13 l12 l13 vdd vss nol_slow
+xl14 l13 l14 vdd vss nol_slow
+xl15 l14 l15 vdd vss nol_slow
+xl16 l15 l16 vdd vss nol_slow
+xl17 l16 l17 vdd vss nol_slow
+xl18 l17 l18 vdd vss nol_slow
+xl19 l18 l19 vdd vss nol_slow
 
 * gap: from ck rising until the line turns, sets smpb and holds every read off
-xgap ck_n l10 gap vdd vss nol_nor2 wn=1.0 wp=3.0
-xsmpbgate ck l11 rst_n smpb_n vdd vss nol_nand3 wn=1.2 wp=1.2
+xgap ck_n l18 gap vdd vss nol_nor2 wn=1.5 wp=4.5
+xsmpbgate ck l19 rst_n smpb_n vdd vss nol_nand3 wn=1.2 wp=1.2
 xsmpb1 smpb_n smpb_a vdd vss nol_inv wn=0.8 wp=2.0
 xsmpb2 smpb_a smpb_b vdd vss nol_inv wn=2.5 wp=6.0
 xsmpb3 smpb_b smpb vdd vss nol_inv wn=8.0 wp=20.0
@@ -100,16 +119,15 @@ xsense2 sense1 sense2 vdd vss nol_inv
 xsense3 sense2 smpb_low vdd vss nol_inv
 
 * reset pulse once every read gate is off, ending a stage before the gap
-xalloff rdb0 rdb1 rdb2 rdb3 all_off_n vdd vss nol_nand4
-xalloffinv all_off_n all_off vdd vss nol_inv
-xrstgate l2 l9 all_off rst_pulse_n vdd vss nol_nand3
+xalloff rd0 rd1 rd2 rd3 all_off vdd vss nol_nor4 wn=0.5 wp=4.0
+xrstgate l2 l17 all_off rst_pulse_n vdd vss nol_nand3
 xrst rst_pulse_n rst vdd vss nol_inv wn=1.0 wp=2.5
 xrstb rst rstb vdd vss nol_inv wn=0.6 wp=1.5
 
 * reset input, which also holds every read off
 xrin1 rst_n rst_in_n vdd vss nol_inv
 xrin2 rst_in_n rst_i vdd vss nol_inv
-xreadok gap rst_in_n read_ok vdd vss nol_nor2 wn=1.2 wp=4.0
+xreadok gap rst_in_n read_ok vdd vss nol_nor2 wn=2.0 wp=7.0
 
 * in reset every cell tracks while clk is low, so the bootstrap capacitors recharge while clk is high
 xpump rst_in_n ck pump vdd vss nol_nand2
