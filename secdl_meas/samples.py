@@ -89,16 +89,28 @@ def lag_periods(u, y, discard=8, max_lag=6):
     return min(fits, key=lambda fit: fit.residual)
 
 
-def order_errors(u, y, discard=8, tolerance=0.01, lag=3):
-    """Count of samples off the lag-3 line fit by more than tolerance (V)."""
+def order_errors(u, y, discard=8, tolerance=0.03, lag=3, reach=1):
+    """Count of samples that do not match u[n-lag]: off the fitted line by more than
+    tolerance (V), or nearer the place of an input up to reach periods earlier or later,
+    which is where a slipped or swapped cell puts its sample."""
     u, y = _pair(u, y)
     if tolerance <= 0:
         raise MeasurementError(f"tolerance must be positive, got {tolerance}")
-    if discard < 0 or lag < 0:
-        raise MeasurementError("discard and lag must not be negative")
-    x, counted = _lagged(u, y, lag, max(discard, lag))
+    if discard < 0 or lag < 0 or reach < 1:
+        raise MeasurementError("discard and lag must not be negative, reach must be positive")
+    start = max(discard, lag + reach)
+    x, counted = _lagged(u, y, lag, start)
     gain, offset, _ = _line_fit(x, counted)
-    return int(np.count_nonzero(np.abs(counted - (gain * x + offset)) > tolerance))
+    error = np.abs(counted - (gain * x + offset))
+    wrong = error > tolerance
+
+    # a sample nearer another input's place on the line came from that input
+    for other in range(lag - reach, lag + reach + 1):
+        if other == lag or other < 0:
+            continue
+        candidate, _ = _lagged(u, y, other, start)
+        wrong |= np.abs(counted - (gain * candidate + offset)) < error
+    return int(np.count_nonzero(wrong))
 
 
 def crossings(time, signal, level, rising=True):

@@ -186,3 +186,33 @@ def test_clocked_waveform(tmp_path):
     assert fit.gain == pytest.approx(0.8, abs=1e-4)
     assert fit.offset == pytest.approx(0.005, abs=1e-4)
     assert order_errors(u[1:], y) == 0
+
+
+def ramp_input(step=0.04):
+    return -0.3 + step * np.arange(COUNT) % 0.6
+
+
+def test_order_ignores_errors_smaller_than_half_a_step():
+    u = ramp_input()
+    errors = np.where(np.arange(COUNT) % 2 == 0, 0.015, -0.015)
+    assert order_errors(u, delayed(u, 3) + errors) == 0
+
+
+def test_order_flags_a_sample_taken_from_the_next_input():
+    u = ramp_input()
+    y = delayed(u, 3)
+    y[20] = 0.9 * u[18] + 0.012
+    assert order_errors(u, y) == 1
+
+
+def test_order_flags_a_sample_far_off_the_line():
+    u = sine_input()
+    y = delayed(u, 3)
+    y[30] += 0.05
+    assert order_errors(u, y) == 1
+
+
+def test_order_counts_ties_on_a_step_as_matching():
+    u = np.where(np.arange(COUNT) < 40, -0.3, 0.3)
+    u[:20] = np.linspace(-0.3, 0.3, 20)
+    assert order_errors(u, delayed(u, 3)) == 0
