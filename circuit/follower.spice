@@ -1,7 +1,7 @@
 * junctions: 0.29 um stripes, drain on the inner stripes
 .subckt follower gp gn outp outn vbn vbc vdd vss
 
-* followers, lvt in deep n-well, body on source, 2.5 mS at 160 uA
+* followers, lvt in deep n-well, body on source, sized for about 2.5 mS at 160 uA
 xfp vdd gp outn outn sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 xfn vdd gn outp outp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 

@@ -22,7 +22,7 @@ cxn1 xn1 vss 8f
 cxn2 xn2 vss 8f
 cxn3 xn3 vss 8f
 
-* cell bottom-plate switches, about 60 ohm at ss_cold
+* cell bottom-plate switches, 160 ohm at tt, 210 at ss_cold
 xbp0 hp0 bpb0 sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xbp1 hp1 bpb1 sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xbp2 hp2 bpb2 sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -32,7 +32,7 @@ xbn1 hn1 bpb1 sn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=2
 xbn2 hn2 bpb2 sn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xbn3 hn3 bpb3 sn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* global sampling switches, one per side, 30 ohm at ss_cold
+* global sampling switches, one per side, 54 ohm at tt, 69 at ss_cold
 xgp sp smpb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xgn sn smpb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
@@ -40,7 +40,7 @@ xgn sn smpb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=6
 csp sp vss 15f
 csn sn vss 15f
 
-* read switches to vrd, 200 ohm at ss_cold
+* read switches to vrd, 170 ohm at tt, 1.9 kohm at ss_cold where vrd is 0.74 V
 xrp0 xp0 rd0 vrd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xrp1 xp1 rd1 vrd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xrp2 xp2 rd2 vrd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16

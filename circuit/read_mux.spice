@@ -2,7 +2,7 @@
 .subckt read_mux hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3 gp gn rd0 rd1 rd2 rd3 rdb0 rdb1 rdb2 rdb3
 + rst rstb vdd vss
 
-* read gates, pmos carries h near 1.4 V, 500 ohm at ss_cold
+* read gates, pmos carries h near 1.5 V, 480 ohm at tt, 910 at ss_cold
 xpp0 hp0 rdb0 gp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xpp1 hp1 rdb1 gp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xpp2 hp2 rdb2 gp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
