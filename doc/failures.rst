@@ -88,3 +88,27 @@ The skewed ring of review item R3 was first written with ``rise_delay`` on the
 ``dac_bridge`` models, which ngspice ignores with a warning, so all four outputs switched
 together. The skewed deck now gives each output bridge a slower edge instead, which moves
 its mid-supply crossing by 7, 20 and 13 ps.
+
+Third harmonic at bin 31
+------------------------
+
+The first ``sfdr`` run at tt gave 30.1 dBc for 0.4 Vpp at bin 31, with the largest spur at
+bin 29, which is the third harmonic folded about the sampling rate. The same record showed
+a cell-to-cell gain spread of about 3 % with no mismatch in the ``mismatch`` deck, and the
+``line`` deck's residuals against a single gain and offset reach 25 mV where the bin-8
+sine is steepest. No fix has been tried yet. The first suspects are the track phase, which
+starts about 1.2 ns into the period at tt and leaves each cell less settling time than
+planned, and the charge that the shared bottom-plate node hands back to the hold node when
+the cell's own switch opens while its input switch is still tracking.
+
+Non-converging time steps
+-------------------------
+
+Some whole-line runs stop with "timestep too small", always at a quiet point between clock
+edges and always reported on the branch of a source that drives only gates (``rst_n`` or a
+ring output bridge). The failure moves when the stop time or the tolerances change, so it
+is not tied to one event. Raising ``gmin`` to 100 pS and ``abstol`` to 100 pA let the two
+short cases that had failed run through, but the whole runs still stop at some corners.
+ngspice reduces the truncation tolerance to 1 when XSPICE devices are present, and the
+digital bridges cannot step back in time after a rejected step ("XSPICE time is behind"),
+which is the likely cause. A run that stops is void, and its rows stay open.
