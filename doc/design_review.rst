@@ -95,3 +95,26 @@ figure is still unmet at some corner stands in ``signoff/pending``.
        The ``line`` deck starts from hold nodes set apart by ``.ic`` and takes ``stress_v``
        from reset release.
      - ``switch_stress`` on ``line``
+
+Status of the covering runs
+---------------------------
+
+Every run named here is of the schematic.
+
+- R1: ``noise`` at tt gives 308 uV rms against the 400 uV limit. The read gates are
+  480 ohm and the read switches 170 ohm at tt; at ss_cold they are 910 ohm and 1.9 kohm,
+  which the noise row, stated at tt, does not judge.
+- R2 and S1: ``switch_stress`` gave 1.962 V at tt from reset release. At ff_hot the run
+  stopped at 207 ns after showing 2.124 V, from logic nodes in the bootstrap switch that
+  overshoot the rails, so the row is open.
+- R3: ``benches/sfdr_skew.sp`` is written but not yet in the configuration, so the skew row
+  and its goal are open.
+- R4 and R9: ``sample_order`` met at tt in a ``signoff sim`` run; the CI runs at tt and
+  ff_hot stop before their last counted sample, so the row is open.
+- R5: ``delay`` gave 3 periods at tt.
+- R6: the tolerance rerun of ``sfdr`` is not recorded yet.
+- R7: CI's own time ran over 120 minutes with every deck entered, so the ``sfdr``,
+  ``sfdr_skew``, ``mismatch`` and ``droop`` decks wait outside the configuration.
+- R8: the gap from the clock edge to the new read is 1.16 ns at tt and 1.76 ns at ss_cold
+  in the generator's testbench, over the 0.6 and 1.0 ns budget, because the reset pulse
+  waits for every read gate to open. ``droop`` has no finished run yet.

@@ -112,3 +112,12 @@ short cases that had failed run through, but the whole runs still stop at some c
 ngspice reduces the truncation tolerance to 1 when XSPICE devices are present, and the
 digital bridges cannot step back in time after a rejected step ("XSPICE time is behind"),
 which is the likely cause. A run that stops is void, and its rows stay open.
+
+Whole run over CI's time
+------------------------
+
+With the ``line``, ``sfdr``, ``sfdr_skew``, ``mismatch``, ``droop`` and ``noise`` decks all
+entered, eight runs shared the machine and each ran two to three times slower than alone:
+the ``line`` runs took 40 to 57 CPU minutes and the ss_cold ``sfdr`` runs more than 57. The
+whole run would have passed CI's 120 minutes, so only ``line`` and ``noise`` stay entered
+until the decks or the circuit run faster.

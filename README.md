@@ -30,9 +30,9 @@ the cell and a non-overlap generator forms the switch phases.
 | pin | direction | function |
 |---|---|---|
 | `in_p`, `in_n` | input | differential input, 0.9 V common mode, 0.6 Vpp differential full scale |
-| `out_p`, `out_n` | output | differential output, three periods late, about 0.9 V common mode at tt |
+| `out_p`, `out_n` | output | differential output, three periods late, about 1.0 V common mode at tt |
 | `clk` | input | 200 MHz clock, rising edge samples |
-| `rst_n` | input | asynchronous reset, active low; every cell tracks while it is low |
+| `rst_n` | input | asynchronous reset, active low; while it is low every hold node is clamped and every cell tracks the input in the clock-low half |
 | `ibias` | input | 10 uA bias current into the pin |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
@@ -40,9 +40,28 @@ the cell and a non-overlap generator forms the switch phases.
 
 Every figure below comes from the schematic (transistor netlists with estimated junction,
 plate and wire capacitance); no layout is drawn yet and the model is not built yet. Limits
-are the specification's. The run is `signoff run signoff/secdl.toml` of this tree.
+are the specification's. The last column names the run that made each figure; CI's own
+run is `signoff run signoff/secdl.toml`.
 
-RESULTS_TABLE
+| row | limit | figure | corner | from | run |
+|---|---|---|---|---|---|
+| function_typ | 0 samples out of order | 0 (lag 3, gain 0.893) | tt | schematic | a `signoff sim` run of `line` with default gmin and abstol, its waveform read by the present post script; the CI run with the present tolerances stops at 236 ns |
+| delay | 3 periods | 3 | tt | schematic | the same `signoff sim` run |
+| sample_order | 0 | 0 at tt; not measured at ss_cold and ff_hot | tt | schematic | the same run; the CI runs at ff_hot stop at 207 ns |
+| switch_stress | at most 1.98 V | 1.962 V at tt, 2.124 V at ff_hot before its run stopped | tt, ff_hot | schematic | `signoff sim` at tt; CI run at ff_hot |
+| power | at most 5 mW | 1.31 mW | tt | schematic | the same `signoff sim` run |
+| power_low (stretch) | at most 3 mW | 1.31 mW | tt | schematic | the same run |
+| noise | at most 400 uV rms | 308 uV rms (estimate from `.noise`) | tt | schematic | `signoff run` in CI |
+| sfdr | at least 50 dBc | 30.1 dBc (0.4 Vpp, bin 31) | tt | schematic | a first `signoff run`, solver settings before the present ones |
+| sfdr_wide (stretch) | at least 56 dBc | 35.2 dBc at tt, 26.3 dBc at ff_hot | tt, ff_hot | schematic | a `signoff run` with the present settings |
+| offset | at most 3 mV, 3 sigma | -7.0 to 4.2 mV over 11 samples | tt | schematic | the same run, stopped after 11 of 20 samples |
+| gain_spread | at most 0.5 %, 3 sigma | -3.8 to 3.5 % over 11 samples | tt | schematic | the same run |
+| droop | at most 0.5 mV at 85 C | not measured | | | |
+| model_agreement | at most 3 dB | not built | | | |
+
+The noise estimate adds the read-state output noise integrated to 40 GHz (296 uV), the
+sampled kT/C of both hold capacitors (83 uV) and the share of the reset noise left on the
+follower gates after charge sharing with the cell (27 uV).
 
 Rows not met, and every part not built yet, are listed with their reasons in
 `signoff/pending`, which `make test` prints.
@@ -74,7 +93,19 @@ inputs (W/L = 20), takes the supply from `{vdd}`, holds `rst_n` low for at least
 periods and discards its first eight output samples. The post scripts use the measurement
 package `secdl_meas`.
 
-BENCH_TABLE
+| bench | stimulus | figures | CPU time per run here | in CI |
+|---|---|---|---|---|
+| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `stress_v`, `power_mw` | 13 min alone at tt, 40 to 60 min with eight runs sharing the machine | yes, every corner |
+| `noise` | `.noise` in the track, read and reset states | `noise_uv` and its parts | under 1 min | yes, tt |
+| `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin` | 40 to 60 min shared; not timed alone | not yet |
+| `sfdr_skew` | as `sfdr`, ring outputs 7, 20 and 13 ps late | as `sfdr` | as `sfdr` | not yet |
+| `mismatch` | ramp, each cell sampled six times, 169 ns | `offset_mv`, `gain_spread_pct` | 6 to 12 min shared | not yet |
+| `droop` | dc at plus and minus full scale, clock stopped for three periods twice | `droop_mv` | no run has finished | not yet |
+
+`stress_v` is the largest gate-source or gate-drain voltage of every device in the eight
+bootstrap switches and every device on x and h, from reset release on. The `line` deck
+starts with hold nodes set apart by `.ic`, as after a long reset, to show that the reset
+state clamps them.
 
 An output sample counts as out of order when it lies more than 30 mV from the fitted line
 through the input three periods earlier, or nearer the place of the input one period
@@ -89,10 +120,19 @@ make typ     # the whole line at typical with a ramp and a sine, delayed samples
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
+`make typ` runs `signoff sim` on the `line` deck at tt and prints its samples. With the
+present solver settings that run stops at 236 ns with "timestep too small", so the table
+ends there; the failure is described in `doc/failures.rst`.
+
 `make build` compiles the ring for ngspice's `d_cosim` with `ngspice vlnggen` (Verilator).
 The project needs ngspice 45 with XSPICE and Verilator, the sky130A PDK under `$PDK_ROOT`,
 Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off tool. The
 last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While
 rows or parts stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
-CI_NOTE
+## CI
+
+`.ci/run` installs what it uses (make, g++ and perl from Debian, numpy and pytest from
+PyPI), checks that ngspice, Verilator and `signoff` are present, and calls `make test`. On
+this 8-core machine the run takes about 40 minutes, most of it the three `line` runs. The
+measurement package uses numpy only so far, so scipy is not installed.
