@@ -95,7 +95,7 @@ package `secdl_meas`.
 
 | bench | stimulus | figures | CPU time per run here | in CI |
 |---|---|---|---|---|
-| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `stress_v`, `power_mw` | 13 min alone at tt, 40 to 60 min with eight runs sharing the machine | yes, every corner |
+| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `stress_v`, `power_mw` | 13 min alone at tt with default gmin and abstol; 45 min or more with the present settings | yes, every corner |
 | `noise` | `.noise` in the track, read and reset states | `noise_uv` and its parts | under 1 min | yes, tt |
 | `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin` | 40 to 60 min shared; not timed alone | not yet |
 | `sfdr_skew` | as `sfdr`, ring outputs 7, 20 and 13 ps late | as `sfdr` | as `sfdr` | not yet |
@@ -133,6 +133,8 @@ rows or parts stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 ## CI
 
 `.ci/run` installs what it uses (make, g++ and perl from Debian, numpy and pytest from
-PyPI), checks that ngspice, Verilator and `signoff` are present, and calls `make test`. On
-this 8-core machine the run takes about 40 minutes, most of it the three `line` runs. The
-measurement package uses numpy only so far, so scipy is not installed.
+PyPI), checks that ngspice, Verilator and `signoff` are present, and calls `make test`. With
+the present solver settings each `line` run takes 45 CPU minutes or more, so on this 8-core
+machine a CI run is expected to take about an hour; no CI run of this configuration had
+finished when this was written. The measurement package uses numpy only so far, so scipy is
+not installed.
