@@ -5,9 +5,16 @@
 xfp vdd gp outn outn sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 xfn vdd gn outp outp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 
-* isolated p-well to deep n-well junction, 16 um square estimate
-xdwp outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=256 perim=64
-xdwn outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=256 perim=64
+* isolated p-well to deep n-well junction, 16 um square estimate, about 91 fF at tt
+* The kit's pw2dn card scales rs down with area to well under an ohm, which ngspice cannot
+* resolve and which moved the follower's vgs by 9 mV in transient. This card keeps the kit's
+* junction charge, leakage and temperature terms and leaves the series resistance out.
+.model pwdnw d level=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-16*sw_pw_dnw_cj/3.824e-4} mjsw=0.23357 php=0.5348
++ tlevc=1 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 xti=3 tnom=30
+ddwp outn vdd pwdnw area=256 pj=64
+ddwn outp vdd pwdnw area=256 pj=64
 
 * cascode sinks, 16 units of the bias mirror, 160 uA
 xcp outn vbc sinkp vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=73.72 ps=92.15
