@@ -8,8 +8,9 @@ vclk2 clk_2 clk_3 pulse(0 {vdd} 72.5n 50p 50p 2.45n 5n 14)
 vclk3 clk_3 0 pulse(0 {vdd} 157.5n 50p 50p 2.45n 5n 8)
 vrst rst_src 0 pwl(0 0 11n 0 11.05n {vdd})
 
-* positive full scale, then negative from 100 ns
-vvd vd 0 pwl(0 0.3 100n 0.3 100.1n -0.3)
+* positive full scale, then negative from 80 ns, a whole rotation before the reference
+* read-outs of the second stall, so they carry no memory of the step
+vvd vd 0 pwl(0 0.3 80n 0.3 80.1n -0.3)
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from secdl_meas import clocked_record, lag_periods, order_errors
+from secdl_meas import clocked_record, order_errors, sampling_delay
 
 RESET_RELEASE = 16e-9
 DISCARD = 8
@@ -19,9 +19,8 @@ def main():
     args = parser.parse_args()
     folder = Path(args.table or os.environ["SIGNOFF_DIR"])
     record = clocked_record(folder / "line.txt", RESET_RELEASE)
-    u, y = record.u, record.y
-
-    fit = lag_periods(u, y, discard=DISCARD)
+    sampling = sampling_delay(record, discard=DISCARD)
+    u, y, fit = sampling.u, sampling.y, sampling.fit
     errors = order_errors(u, y, discard=DISCARD)
     if args.table:
         print(f"{'edge_ns':>8} {'input_mv':>9} {'output_mv':>10} {'input_3_periods_before_mv':>26}")
@@ -30,6 +29,7 @@ def main():
     print(f"lag_periods = {fit.lag}")
     print(f"order_errors = {errors}")
     print(f"gain = {fit.gain:.4f}")
+    print(f"sampling_delay_ps = {sampling.delay * 1e12:.0f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by readers who had no part in it. They worked
 concrete cases by hand and reported only faults that they could show. The table keeps
 each finding, what was done about it, and the run that covers it. A second reading of
-the plan added case S1. Status names the last run of each covering bench; a row whose
+the plan added case S1, and a review of the first transistor line added items L1 to L7.
+Status names the last run of each covering bench; a row whose
 figure is still unmet at some corner stands in ``signoff/pending``.
 
 .. list-table::
@@ -95,6 +96,63 @@ figure is still unmet at some corner stands in ``signoff/pending``.
        The ``line`` deck starts from hold nodes set apart by ``.ic`` and takes ``stress_v``
        from reset release.
      - ``switch_stress`` on ``line``
+   * - L1
+     - The followers' p-well to deep n-well junction came from a kit card whose series
+       resistance ends far below an ohm. The follower's vgs moved 9 mV in transient, the
+       third harmonic reached -30 dBc and whole-line runs stopped with "timestep too
+       small".
+     - blocks every row
+     - A junction card in the follower with the kit's charge, leakage and temperature terms
+       and no series resistance.
+     - ``line``, ``sfdr``, ``mismatch``, ``noise``
+   * - L2
+     - The gp-gn reset started from the NOR of the read gates, whose timing depends on the
+       cell, so each cell kept its own share of the previous sample. Cell gains differed by
+       0.3 to 0.6 % with no mismatch.
+     - degrades SFDR and gain spread
+     - The reset starts and ends at fixed taps of the delay line; the NOR only guards it.
+     - ``mismatch`` without mismatch, ``sfdr`` at every corner
+   * - L3
+     - At ss_cold the input switch's gate rose 1.8 ns after ``trk``, so each sample kept
+       6 % of the same cell's previous one and 11 samples were out of order.
+     - blocks sample_order
+     - A stronger, faster release of the bootstrap bottom plate and clamp PMOS twice as wide.
+     - ``sample_order`` and ``delay`` at ss_cold, a step read out by every cell within 1 mV
+   * - L3a
+     - The droop figure at ss was the L3 memory: its reference read-outs were each cell's
+       first sample after the step.
+     - blocks droop
+     - The L3 repair, and the droop deck's step moved a whole rotation before the reference
+       read-outs.
+     - ``droop`` at every corner at 85 C
+   * - L4
+     - At ff_hot h is kicked above vdd when x moves during track, while the clamp PMOS and
+       the read-gate NMOS hold 0 V on their gates, and logic nodes in the switch overshoot
+       the rail on fast edges. ``stress_v`` reached 2.13 to 2.16 V.
+     - blocks switch_stress
+     - Open, see the status below.
+     - ``switch_stress`` at every corner
+   * - L5
+     - ngspice lowers the truncation tolerance to 1 when XSPICE devices are present.
+       ``set xtrtol=7`` runs faster but moves SFDR by 1.1 dB against a run at ten times
+       tighter ``reltol``.
+     - degrades CI time
+     - ``reltol=1e-3`` with ngspice's own trtol is kept, and CI time comes from shorter
+       ``mismatch`` and ``droop`` decks.
+     - the recorded tolerance rerun of ``sfdr``
+   * - L6
+     - Outputs were read 50 ps before the clock edge, inside the last solver step, where
+       interpolation moves them by up to 1.6 mV.
+     - degrades accuracy
+     - Outputs are read 200 ps before the edge.
+     - known-answer tests of the measurement package, ``sfdr``
+   * - L7
+     - The input was taken at the ``smpb`` edge, so the track lag left 11 to 14 mV residuals
+       on the steep part of the sine.
+     - degrades the order check
+     - One delay from 0 to 1 ns after the clock edge is fitted per run and printed as
+       ``sampling_delay_ps``.
+     - ``function_typ``, ``sample_order``, known-answer tests
 
 Status of the covering runs
 ---------------------------

@@ -89,29 +89,67 @@ The skewed ring of review item R3 was first written with ``rise_delay`` on the
 together. The skewed deck now gives each output bridge a slower edge instead, which moves
 its mid-supply crossing by 7, 20 and 13 ps.
 
-Third harmonic at bin 31
-------------------------
+Follower junction made the line nonlinear and stalled the solver
+-----------------------------------------------------------------
 
-The first ``sfdr`` run at tt gave 30.1 dBc for 0.4 Vpp at bin 31, with the largest spur at
-bin 29, which is the third harmonic folded about the sampling rate. The same record showed
-a cell-to-cell gain spread of about 3 % with no mismatch in the ``mismatch`` deck, and the
-``line`` deck's residuals against a single gain and offset reach 25 mV where the bin-8
-sine is steepest. No fix has been tried yet. The first suspects are the track phase, which
-starts about 1.2 ns into the period at tt and leaves each cell less settling time than
-planned, and the charge that the shared bottom-plate node hands back to the hold node when
-the cell's own switch opens while its input switch is still tracking.
+The first line took the followers' p-well to deep n-well junction from the kit's
+``sky130_fd_pr__model__parasitic__diode_pw2dn``. Its card scales a 900 pohm series
+resistance with area and sets ``ikr`` to zero, so the instance had far less than an ohm in
+series with a 91 fF junction, a node that ngspice cannot resolve. With the gates held
+still the follower's vgs moved by 9 mV between the operating point and the transient. On
+the whole line this gave the third harmonic at -30 dBc (0.4 Vpp, bin 31), cell gains up to
+3.5 % apart and offsets of -7 to 4 mV with no mismatch, and the "timestep too small" stops,
+which were always reported on a source that drives only gates. The junction is now a
+plain junction card inside the follower with the kit's area and sidewall charge, leakage
+and temperature terms and no series resistance. After the change a ``signoff sim`` run of
+``line`` at tt finished in 1.6 CPU minutes with lag 3 and no order error, and ``sfdr`` at
+tt gave 78.4 dBc at 0.4 Vpp.
 
-Non-converging time steps
--------------------------
+Cells carried different shares of the previous sample
+-----------------------------------------------------
 
-Some whole-line runs stop with "timestep too small", always at a quiet point between clock
-edges and always reported on the branch of a source that drives only gates (``rst_n`` or a
-ring output bridge). The failure moves when the stop time or the tolerances change, so it
-is not tied to one event. Raising ``gmin`` to 100 pS and ``abstol`` to 100 pA let the two
-short cases that had failed run through, but the whole runs still stop at some corners.
-ngspice reduces the truncation tolerance to 1 when XSPICE devices are present, and the
-digital bridges cannot step back in time after a rejected step ("XSPICE time is behind"),
-which is the likely cause. A run that stops is void, and its rows stay open.
+With the junction repaired the cell gains still differed by 0.3 to 0.6 % with no mismatch.
+The ``gp`` to ``gn`` reset was started by the NOR of the four read gates, whose series
+PMOS switch later when the read that just ended sits on an upper input, so the reset began
+409 to 494 ps after the clock edge depending on the cell and left a different part of the
+previous sample on the follower gates. At bin 31 each previous sample is nearly minus the
+present one, so these differences became gain differences and interleaving spurs at bins
+15 and 17. The reset now starts and ends at fixed taps of the delay line (the tenth and
+nineteenth stages), and the NOR only keeps it off while a read gate is still on. Every
+cell now keeps the same share, about -0.6 % at tt, so a read-out that follows one of the
+opposite sign is 1.2 % larger. In the ``line`` run at tt a full-scale step is read out
+3.6 mV larger by the first cell after the sign change than by the others for this reason.
+This common share is a linear term and adds no spur.
+
+Input switch turned on late at ss_cold
+--------------------------------------
+
+At ss_cold the first line misordered 11 samples and compressed (gain 0.807), and each
+sample kept about 6 % of the difference from the same cell's previous one. Inside the
+bootstrap switch the discharge node reaches only 0.78 to 0.88 V behind its protection
+device there, so the minimum-size inverter that releases the bottom plate took about 2 ns,
+and the gate reached the input plus 1 V only 1.8 ns after ``trk``. The inverter's NMOS is
+now 4 um and its PMOS 0.42 um, and the cell and global clamp PMOS are twice as wide (40 and
+120 um), so h reaches vdd in time. A ``signoff sim`` run of ``line`` at ss_cold then gave no
+order error, gain 0.899, and a full-scale step read out by every cell within 0.79 mV.
+
+Outputs read inside the last solver step
+----------------------------------------
+
+The post scripts read each output 50 ps before the clock edge. ngspice places a time point
+on every clock breakpoint, and the read instant fell inside the last step before it, where
+interpolation moved the value by 0.1 to 1.6 mV. Outputs are now read 200 ps before the
+edge, well inside the settled read phase.
+
+Input taken before the track lag
+--------------------------------
+
+The order check took the input at the rising edge of ``smpb``. The held value is the input
+at a slightly different instant, because the track path has a time constant and the clamp
+opens after the edge, so a single gain and offset left residuals of 11 to 14 mV where the
+bin-8 sine is steepest. The post script now fits one delay after the clock edge, from 0 to
+1 ns, at which the input best matches the output, and prints it as ``sampling_delay_ps``.
+The ``line`` runs gave 180 ps at tt, 200 ps at ss_cold and 220 ps at ff_hot.
 
 Whole run over CI's time
 ------------------------

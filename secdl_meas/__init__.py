@@ -1,10 +1,11 @@
-from .records import Record, clocked_record
+from .records import DelayFit, Record, clocked_record, input_at, sampling_delay
 from .figures import CellFit, Sfdr, cell_fit, droop_mv, sfdr, worst_cell
 from .samples import LagFit, crossings, edges, lag_periods, order_errors, read_instants, sample_at
 from .waveform import MeasurementError, WaveformError, column, differential, read_waveform
 
 __all__ = [
     "CellFit",
+    "DelayFit",
     "Record",
     "clocked_record",
     "LagFit",
@@ -17,11 +18,13 @@ __all__ = [
     "differential",
     "droop_mv",
     "edges",
+    "input_at",
     "lag_periods",
     "order_errors",
     "read_instants",
     "read_waveform",
     "sample_at",
+    "sampling_delay",
     "sfdr",
     "worst_cell",
 ]

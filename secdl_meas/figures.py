@@ -68,10 +68,10 @@ def cell_fit(u, y, phase=0, cells=4):
     offsets = np.empty(cells)
     for cell in range(cells):
         x = u[cell_of == cell]
-        if x.size < 3 or np.unique(x).size < 2:
+        if np.unique(x).size < 2:
             raise MeasurementError(
                 f"cell {cell} has {x.size} samples with {np.unique(x).size} distinct inputs, "
-                "needs at least 3 samples and 2 inputs")
+                "needs at least 2 inputs")
         design = np.column_stack([x, np.ones_like(x)])
         (gains[cell], offsets[cell]), *_ = np.linalg.lstsq(design, y[cell_of == cell], rcond=None)
 

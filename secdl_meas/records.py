@@ -3,17 +3,29 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .samples import crossings, sample_at
-from .waveform import MeasurementError, differential, read_waveform
+from .samples import LagFit, crossings, lag_periods, sample_at
+from .waveform import MeasurementError, column, differential, read_waveform
 
-READ_MARGIN = 50e-12
+# the last solver step before a clock breakpoint is interpolated across, so the output is
+# read well inside the settled read phase
+READ_MARGIN = 200e-12
+MAX_SAMPLING_DELAY = 1e-9
+DELAY_STEP = 5e-12
 
 
 class Record(NamedTuple):
     edges: np.ndarray
+    instants: np.ndarray
     u: np.ndarray
     y: np.ndarray
     waveform: dict
+
+
+class DelayFit(NamedTuple):
+    delay: float
+    u: np.ndarray
+    y: np.ndarray
+    fit: LagFit
 
 
 def clocked_record(path, release, read_margin=READ_MARGIN):
@@ -40,6 +52,31 @@ def clocked_record(path, release, read_margin=READ_MARGIN):
         instants.append(later[0])
     edges = edges[:len(instants)]
 
-    u = sample_at(time, wave["v(vd)"], np.array(instants))
+    instants = np.array(instants)
+    u = sample_at(time, column(wave, "v(vd)"), instants)
     y = sample_at(time, differential(wave, "v(out_p)", "v(out_n)"), edges - read_margin)
-    return Record(edges, u, y, wave)
+    return Record(edges, instants, u, y, wave)
+
+
+def input_at(record, delay):
+    """Input taken delay after each rising clock edge."""
+    return sample_at(record.waveform["time"], column(record.waveform, "v(vd)"), record.edges + delay)
+
+
+def sampling_delay(record, discard=8, max_delay=MAX_SAMPLING_DELAY, step=DELAY_STEP):
+    """Effective sampling instant after the clock edge, 0 to max_delay: the delay at which the
+    input best fits the output, with the lag fitted at every trial delay. Records whose last
+    edges leave no room for max_delay are shortened to the edges that do."""
+    if max_delay < 0 or step <= 0:
+        raise MeasurementError("max_delay must not be negative and step must be positive")
+    end = record.waveform["time"][-1]
+    usable = int(np.count_nonzero(record.edges + max_delay <= end))
+    shortened = record._replace(edges=record.edges[:usable], y=record.y[:usable])
+
+    best = None
+    for delay in np.arange(0.0, max_delay + step / 2, step):
+        u = input_at(shortened, delay)
+        fit = lag_periods(u, shortened.y, discard=discard)
+        if best is None or fit.residual < best.fit.residual:
+            best = DelayFit(float(delay), u, shortened.y, fit)
+    return best

@@ -136,9 +136,23 @@ def test_cell_fit_sees_swapped_cell():
     assert result.gains[[0, 3]] == pytest.approx([1.0, 1.0])
 
 
+@pytest.mark.parametrize("phase", [0, 1])
+def test_cell_fit_two_levels(phase):
+    gains = np.array([0.89, 0.893, 0.888, 0.891])
+    offsets = np.array([0.001, -0.0005, 0.0, 0.002])
+    u = np.r_[np.full(4, -0.25), np.full(4, 0.25)]
+    cell = (np.arange(8) + phase) % 4
+    result = cell_fit(u, gains[cell] * u + offsets[cell], phase=phase)
+    assert result.gains == pytest.approx(gains, abs=1e-12)
+    assert result.gain_spread_pct == pytest.approx((0.893 - 0.8905) / 0.8905 * 100)
+    assert result.gain_cell == 1
+    assert result.offset_mv == pytest.approx((0.002 - 0.000625) / 0.8905 * 1000)
+    assert result.offset_cell == 3
+
+
 def test_cell_fit_needs_samples():
-    u, y = cell_outputs([1.0] * 4, [0.0] * 4, count=8)
-    with pytest.raises(MeasurementError, match="cell 0 has 2 samples"):
+    u, y = cell_outputs([1.0] * 4, [0.0] * 4, count=7)
+    with pytest.raises(MeasurementError, match="cell 3 has 1 samples"):
         cell_fit(u, y)
     u, y = cell_outputs([1.0] * 4, [0.0] * 4, count=16)
     u[2::4] = 0.1

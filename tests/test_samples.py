@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from wrdata import write_wrdata
 
 from secdl_meas import (
     MeasurementError,
@@ -142,14 +143,6 @@ def clocked_output(time, after_edge):
         ringing = RING * np.exp(-since / 40e-12) * np.sin(2 * math.pi * 8e9 * since)
         output[after] += after_edge[index] - after_edge[index - 1] + ringing
     return output
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    lines = [" " + "".join(f"{name:<16s}" for name in names).rstrip()]
-    for row in zip(*columns.values()):
-        lines.append("".join(f" {value:.12e} " for value in row).rstrip())
-    path.write_text("\n".join(lines) + "\n")
 
 
 def test_clocked_waveform(tmp_path):
