@@ -56,12 +56,21 @@ xpd out d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 .ends nol_nand4
 
 * one cell: clamp and track in its own period, read in the period of the cell below
-.subckt nol_cell sel sel_read read_ok smpb_low rst_n pump trk bpb rd rdb vdd vss
+.subckt nol_cell sel sel_read read_ok smpb_n smpb_low rst_n pump trk bpb rd rdb vdd vss
 
 * clamp in its own period or in reset, only with smpb low and the read gate off
 xseln sel sel_n vdd vss nol_inv
 xtrack sel_n rst_n track vdd vss nol_nand2
-xclamp track smpb_low rdb clamp_n vdd vss nol_nand3
+
+* The select arrives from the ring before smpb rises, so the clamp would open on the ring's
+* own edge and carry its skew into the sample through the shared node. track is latched
+* while smpb_n is low, so the clamp opens only once smpb_low falls.
+xtrackinv track track_n vdd vss nol_inv
+xlatchset track smpb_n set_n vdd vss nol_nand2
+xlatchreset track_n smpb_n reset_n vdd vss nol_nand2
+xlatchq set_n held_n held vdd vss nol_nand2
+xlatchqb reset_n held held_n vdd vss nol_nand2
+xclamp held smpb_low rdb clamp_n vdd vss nol_nand3
 xclampinv clamp_n bpb_n vdd vss nol_inv wn=0.6 wp=1.2
 xbpb bpb_n bpb vdd vss nol_inv wn=1.5 wp=3.5
 
@@ -135,8 +144,8 @@ xreadok gap rst_in_n read_ok vdd vss nol_nor2 wn=2.0 wp=7.0
 xpump rst_in_n ck pump vdd vss nol_nand2
 
 * cells
-xc0 sel0 sel3 read_ok smpb_low rst_i pump trk0 bpb0 rd0 rdb0 vdd vss nol_cell
-xc1 sel1 sel0 read_ok smpb_low rst_i pump trk1 bpb1 rd1 rdb1 vdd vss nol_cell
-xc2 sel2 sel1 read_ok smpb_low rst_i pump trk2 bpb2 rd2 rdb2 vdd vss nol_cell
-xc3 sel3 sel2 read_ok smpb_low rst_i pump trk3 bpb3 rd3 rdb3 vdd vss nol_cell
+xc0 sel0 sel3 read_ok smpb_n smpb_low rst_i pump trk0 bpb0 rd0 rdb0 vdd vss nol_cell
+xc1 sel1 sel0 read_ok smpb_n smpb_low rst_i pump trk1 bpb1 rd1 rdb1 vdd vss nol_cell
+xc2 sel2 sel1 read_ok smpb_n smpb_low rst_i pump trk2 bpb2 rd2 rdb2 vdd vss nol_cell
+xc3 sel3 sel2 read_ok smpb_n smpb_low rst_i pump trk3 bpb3 rd3 rdb3 vdd vss nol_cell
 .ends nonoverlap
