@@ -151,6 +151,19 @@ bin-8 sine is steepest. The post script now fits one delay after the clock edge,
 1 ns, at which the input best matches the output, and prints it as ``sampling_delay_ps``.
 The ``line`` runs gave 180 ps at tt, 200 ps at ss_cold and 220 ps at ff_hot.
 
+Ring skew reached the sample through the clamp
+----------------------------------------------
+
+With the ring outputs skewed by 7, 20 and 13 ps, ``sfdr_skew`` gave 58.6 dBc at ff_hot
+against 79.9 dBc without skew, in the first whole ``signoff run`` with the skew deck. The
+global switch opens at the ``smpb`` edge, but h stays joined to the shared node until the
+cell's own clamp opens, and the charge then left on the shared node follows the input up
+to that moment. Its capacitance is about 15 % of the hold capacitor once the clamps were
+widened. The clamp was released by the cell's ring select, which reaches the generator
+about 120 ps before ``smpb`` rises, so each cell's clamp edge carried its ring output's
+skew. The track request is now latched while ``smpb_n`` is low, so the clamp of the cell
+ending its track opens only after ``smpb_low`` falls, from the shared clock path.
+
 Whole run over CI's time
 ------------------------
 
