@@ -27,13 +27,13 @@ xswn1 in_n xn1 trk1 vdd vss bootstrap_switch
 xswn2 in_n xn2 trk2 vdd vss bootstrap_switch
 xswn3 in_n xn3 trk3 vdd vss bootstrap_switch
 
-* cells and read path
+* cells and read path, the array's wells and clamp sources on vhold
 xhold xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3
-+ bpb0 bpb1 bpb2 bpb3 smpb rd0 rd1 rd2 rd3 vrd vdd vss hold_array
++ bpb0 bpb1 bpb2 bpb3 smpb rd0 rd1 rd2 rd3 vrd vhold vss hold_array
 xmux hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3 gp gn rd0 rd1 rd2 rd3 rdb0 rdb1 rdb2 rdb3
 + rst rstb vdd vss read_mux
 xfol gp gn out_p out_n vbn vbc vdd vss follower
-xbias ibias vbn vbc vrd vdd vss bias
+xbias ibias vbn vbc vrd vhold vdd vss bias
 
 * input bus to eight switches
 cin_p in_p vss 40f
@@ -84,4 +84,5 @@ crdb2 rdb2 vss 10f
 crdb3 rdb3 vss 10f
 csmpb smpb vss 20f
 cvrd vrd vss 20f
+cvhold vhold vss 20f
 .ends secdl_core
