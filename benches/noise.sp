@@ -21,20 +21,20 @@ vrstb rstb 0 {vdd}
 voff off 0 0
 von on 0 {vdd}
 
-xswp0 in_p xp0 trk0 vdd 0 bootstrap_switch
-xswn0 in_n xn0 trk0 vdd 0 bootstrap_switch
-xswp1 in_p xp1 off vdd 0 bootstrap_switch
-xswp2 in_p xp2 off vdd 0 bootstrap_switch
-xswp3 in_p xp3 off vdd 0 bootstrap_switch
-xswn1 in_n xn1 off vdd 0 bootstrap_switch
-xswn2 in_n xn2 off vdd 0 bootstrap_switch
-xswn3 in_n xn3 off vdd 0 bootstrap_switch
+xswp0 in_p xp0 trk0 vhold vlow vdd 0 bootstrap_switch
+xswn0 in_n xn0 trk0 vhold vlow vdd 0 bootstrap_switch
+xswp1 in_p xp1 off vhold vlow vdd 0 bootstrap_switch
+xswp2 in_p xp2 off vhold vlow vdd 0 bootstrap_switch
+xswp3 in_p xp3 off vhold vlow vdd 0 bootstrap_switch
+xswn1 in_n xn1 off vhold vlow vdd 0 bootstrap_switch
+xswn2 in_n xn2 off vhold vlow vdd 0 bootstrap_switch
+xswn3 in_n xn3 off vhold vlow vdd 0 bootstrap_switch
 xhold xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3
 + bpb0 on on on smpb rd0 off off off vrd vhold 0 hold_array
 xmux hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3 gp gn rd0 off off off rdb0 on on on
 + rst rstb vdd 0 read_mux
 xfol gp gn out_p out_n vbn vbc vdd 0 follower
-xbias ibias vbn vbc vrd vhold vdd 0 bias
+xbias ibias vbn vbc vrd vhold vlow vdd 0 bias
 xload_p out_p 0 adder_load
 xload_n out_n 0 adder_load
 

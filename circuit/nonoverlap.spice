@@ -56,7 +56,7 @@ xpd out d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 .ends nol_nand4
 
 * one cell: clamp and track in its own period, read in the period of the cell below
-.subckt nol_cell sel sel_read read_ok smpb_n smpb_low rst_n pump trk bpb rd rdb vdd vss
+.subckt nol_cell sel sel_read read_ok smpb_n smpb_low rst_n pump trk bpb rd rdb vhold vlow vdd vss
 
 * clamp in its own period or in reset, only with smpb low and the read gate off
 xseln sel sel_n vdd vss nol_inv
@@ -80,7 +80,9 @@ xdly2 d1 d2 vdd vss nol_inv
 xdly3 d2 d3 vdd vss nol_inv
 xdly4 d3 d4 vdd vss nol_inv
 xtrkgate bpb_n d4 pump trk_n vdd vss nol_nand3 wn=1.5 wp=1.2
-xtrk trk_n trk vdd vss nol_inv wn=3.0 wp=7.0
+* trk swings from vlow to vhold like the bootstrap switch's own logic
+xtrkn trk trk_n vlow vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtrkp trk trk_n vhold vhold sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xtrksense trk trk_low vdd vss nol_inv
 
 * read needs the gap over, reset off, bpb high and trk low
@@ -91,7 +93,7 @@ xrdb rd rdb vdd vss nol_inv wn=1.0 wp=2.5
 .ends nol_cell
 
 .subckt nonoverlap clk rst_n sel0 sel1 sel2 sel3 smpb trk0 trk1 trk2 trk3 bpb0 bpb1 bpb2 bpb3
-+ rd0 rd1 rd2 rd3 rdb0 rdb1 rdb2 rdb3 rst rstb vdd vss
++ rd0 rd1 rd2 rd3 rdb0 rdb1 rdb2 rdb3 rst rstb vhold vlow vdd vss
 
 * clock input and delay line
 xck1 clk ck_n vdd vss nol_inv wn=1.0 wp=2.0
@@ -121,7 +123,9 @@ xgap ck_n l18 gap vdd vss nol_nor2 wn=1.5 wp=4.5
 xsmpbgate ck l19 rst_n smpb_n vdd vss nol_nand3 wn=1.2 wp=1.2
 xsmpb1 smpb_n smpb_a vdd vss nol_inv wn=0.8 wp=2.0
 xsmpb2 smpb_a smpb_b vdd vss nol_inv wn=2.5 wp=6.0
-xsmpb3 smpb_b smpb vdd vss nol_inv wn=8.0 wp=20.0
+* smpb low is vlow, so the global switches' own kick on it at turn-on never takes it below vss
+xsmpb3n smpb smpb_b vlow vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsmpb3p smpb smpb_b vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * three sensing stages keep bpb 50 ps behind smpb at ff_hot
 xsense1 smpb sense1 vdd vss nol_inv
 xsense2 sense1 sense2 vdd vss nol_inv
@@ -144,8 +148,8 @@ xreadok gap rst_in_n read_ok vdd vss nol_nor2 wn=2.0 wp=7.0
 xpump rst_in_n ck pump vdd vss nol_nand2
 
 * cells
-xc0 sel0 sel3 read_ok smpb_n smpb_low rst_i pump trk0 bpb0 rd0 rdb0 vdd vss nol_cell
-xc1 sel1 sel0 read_ok smpb_n smpb_low rst_i pump trk1 bpb1 rd1 rdb1 vdd vss nol_cell
-xc2 sel2 sel1 read_ok smpb_n smpb_low rst_i pump trk2 bpb2 rd2 rdb2 vdd vss nol_cell
-xc3 sel3 sel2 read_ok smpb_n smpb_low rst_i pump trk3 bpb3 rd3 rdb3 vdd vss nol_cell
+xc0 sel0 sel3 read_ok smpb_n smpb_low rst_i pump trk0 bpb0 rd0 rdb0 vhold vlow vdd vss nol_cell
+xc1 sel1 sel0 read_ok smpb_n smpb_low rst_i pump trk1 bpb1 rd1 rdb1 vhold vlow vdd vss nol_cell
+xc2 sel2 sel1 read_ok smpb_n smpb_low rst_i pump trk2 bpb2 rd2 rdb2 vhold vlow vdd vss nol_cell
+xc3 sel3 sel2 read_ok smpb_n smpb_low rst_i pump trk3 bpb3 rd3 rdb3 vhold vlow vdd vss nol_cell
 .ends nonoverlap

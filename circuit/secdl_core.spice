@@ -15,17 +15,17 @@ xsel3 ringa3 vss vss vdd vdd sel3 sky130_fd_sc_hd__buf_2
 
 * phases
 xnol clk rst_n sel0 sel1 sel2 sel3 smpb trk0 trk1 trk2 trk3 bpb0 bpb1 bpb2 bpb3
-+ rd0 rd1 rd2 rd3 rdb0 rdb1 rdb2 rdb3 rst rstb vdd vss nonoverlap
++ rd0 rd1 rd2 rd3 rdb0 rdb1 rdb2 rdb3 rst rstb vhold vlow vdd vss nonoverlap
 
-* input switches
-xswp0 in_p xp0 trk0 vdd vss bootstrap_switch
-xswp1 in_p xp1 trk1 vdd vss bootstrap_switch
-xswp2 in_p xp2 trk2 vdd vss bootstrap_switch
-xswp3 in_p xp3 trk3 vdd vss bootstrap_switch
-xswn0 in_n xn0 trk0 vdd vss bootstrap_switch
-xswn1 in_n xn1 trk1 vdd vss bootstrap_switch
-xswn2 in_n xn2 trk2 vdd vss bootstrap_switch
-xswn3 in_n xn3 trk3 vdd vss bootstrap_switch
+* input switches, logic on vhold and vlow like their trk drivers
+xswp0 in_p xp0 trk0 vhold vlow vdd vss bootstrap_switch
+xswp1 in_p xp1 trk1 vhold vlow vdd vss bootstrap_switch
+xswp2 in_p xp2 trk2 vhold vlow vdd vss bootstrap_switch
+xswp3 in_p xp3 trk3 vhold vlow vdd vss bootstrap_switch
+xswn0 in_n xn0 trk0 vhold vlow vdd vss bootstrap_switch
+xswn1 in_n xn1 trk1 vhold vlow vdd vss bootstrap_switch
+xswn2 in_n xn2 trk2 vhold vlow vdd vss bootstrap_switch
+xswn3 in_n xn3 trk3 vhold vlow vdd vss bootstrap_switch
 
 * cells and read path, the array's wells and clamp sources on vhold
 xhold xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3
@@ -33,7 +33,7 @@ xhold xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3
 xmux hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3 gp gn rd0 rd1 rd2 rd3 rdb0 rdb1 rdb2 rdb3
 + rst rstb vdd vss read_mux
 xfol gp gn out_p out_n vbn vbc vdd vss follower
-xbias ibias vbn vbc vrd vhold vdd vss bias
+xbias ibias vbn vbc vrd vhold vlow vdd vss bias
 
 * input bus to eight switches
 cin_p in_p vss 40f
@@ -85,4 +85,5 @@ crdb3 rdb3 vss 10f
 csmpb smpb vss 20f
 cvrd vrd vss 20f
 cvhold vhold vss 20f
+cvlow vlow vss 20f
 .ends secdl_core
