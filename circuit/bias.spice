@@ -31,20 +31,20 @@ xmcd vdd vrd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40
 xmcn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmcc vss vbc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* hold-node and switch logic rail, within 40 mV of vdd at ss_cold and about 1.72 V at ff_hot
-* The diode stack takes the 200 uA feed only where the thresholds are low, so vhold stays near vdd at
+* hold-node and switch logic rail, within 30 mV of vdd at ss_cold and about 1.82 V at ff_hot
+* The diode stack takes the 400 uA feed only where the thresholds are low, so vhold stays near vdd at
 * tt and ss_cold and sits below vdd at ff_hot, where a hold node kicked above the rail would overstress
 * the cell switch and the read gate. The stack devices sit in their own wells.
-xmph vhold pb vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29.0 pd=162.32 ps=202.9
+xmph vhold pb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 xmh1 vhold hs hs vhold sky130_fd_pr__pfet_01v8 w=576 l=0.5 nf=32 ad=83.52 as=88.74 pd=585.28 ps=621.86
 xmh2 hs vss vss hs sky130_fd_pr__pfet_01v8 w=576 l=0.5 nf=32 ad=83.52 as=88.74 pd=585.28 ps=621.86
 
 * vhold decoupling, nmos in inversion, 9.4 pF
 xmch vss vhold vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
 
-* switch logic ground, 60 to 100 mV from the 100 uA feed and the discharge of smpb, trk and the switch gates
+* switch logic ground, 30 to 80 mV from the 100 uA feed and the discharge of smpb, trk and the switch gates
 xmpl vlow pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-xrlow vlow vss sky130_fd_pr__res_generic_po w=2 l=12
+xrlow vlow vss sky130_fd_pr__res_generic_po w=4 l=16
 
 * vlow decoupling to vdd, pmos in inversion, about 18 pF
 xmcl vdd vlow vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=20 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.74
