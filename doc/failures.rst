@@ -172,3 +172,13 @@ entered, eight runs shared the machine and each ran two to three times slower th
 the ``line`` runs took 40 to 57 CPU minutes and the ss_cold ``sfdr`` runs more than 57. The
 whole run would have passed CI's 120 minutes, so only ``line`` and ``noise`` stay entered
 until the decks or the circuit run faster.
+
+Warnings in the run logs
+------------------------
+
+Two warnings remain in the logs of the whole-line runs and are understood. "redefinition
+of .subckt sky130_fd_sc_hd__buf_2, ignored" comes from the kit's cell library, which the
+configuration includes for the ring's drivers and which signoff also supplies, so the two
+copies are identical. "Dynamic gmin stepping failed" appears in the operating point of the
+``sfdr`` and ``sfdr_skew`` runs at tt, after which true gmin stepping converges and the
+transient starts from that point; it names no device.
