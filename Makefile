@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: build typ test clean
+.PHONY: build typ test clean gds layout picture
 
 build: build/ring/ring.so
 
@@ -10,6 +10,26 @@ build/ring/ring.so: rtl/ring.sv rtl/ring_bridge.sv
 	cd build/ring && ngspice vlnggen ../../rtl/ring_bridge.sv ../../rtl/ring.sv > vlnggen.log 2>&1
 	@# vlnggen names the library after a .v argument and has none here
 	mv build/ring/.so $@
+
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds: build/layout/hold_array.gds
+
+build/layout/hold_array.gds: layout/hold_array.tcl
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/hold_array.tcl $@ > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout: build gds
+	$(SIGNOFF) run signoff/hold_array.toml
+	$(SIGNOFF) sim signoff/secdl.toml line --corner tt
+
+picture: doc/hold_array_layout.png
+
+doc/hold_array_layout.png: build/layout/hold_array.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
 typ: build
 	$(SIGNOFF) sim signoff/secdl.toml line --corner tt

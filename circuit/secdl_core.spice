@@ -1,4 +1,4 @@
-* wire loads are estimates until the array is drawn
+* wire loads outside the hold array are estimates; the array's own come from its extraction
 .subckt secdl_core in_p in_n out_p out_n clk rst_n ibias vdd vss
 
 * ring, one input and one output vector across the bridge
@@ -38,26 +38,6 @@ xbias ibias vbn vbc vrd vdd vss bias
 * input bus to eight switches
 cin_p in_p vss 40f
 cin_n in_n vss 40f
-
-* switch to capacitor
-cxp0 xp0 vss 5f
-cxp1 xp1 vss 5f
-cxp2 xp2 vss 5f
-cxp3 xp3 vss 5f
-cxn0 xn0 vss 5f
-cxn1 xn1 vss 5f
-cxn2 xn2 vss 5f
-cxn3 xn3 vss 5f
-
-* hold nodes to the read mux
-chp0 hp0 vss 6f
-chp1 hp1 vss 6f
-chp2 hp2 vss 6f
-chp3 hp3 vss 6f
-chn0 hn0 vss 6f
-chn1 hn1 vss 6f
-chn2 hn2 vss 6f
-chn3 hn3 vss 6f
 
 * follower gates and outputs
 cgp gp vss 15f

@@ -118,8 +118,6 @@ proc gate_frame {ox oy fingers diff_top pad_gap} {
     return [list $right [expr {$top0 + 0.23}]]
 }
 
-# ----------------------------------------------------------------------------
-
 cellname rename (UNNAMED) hold_array
 load hold_array
 snap internal
@@ -183,7 +181,6 @@ foreach {cx sign} [list $left -1 $right 1] {
     }
 }
 
-# ----------------------------------------------------------------------------
 # switches beside the array, p side drawn on the left and mirrored
 
 set clamp_pitch 6.0
@@ -322,9 +319,6 @@ foreach name [concat $top_buses $bottom_buses] {
     port_label $name [expr {$bus_left + 0.5}] [bus_y $name] m2
 }
 
-select top cell
-drc catchup
-puts "drc count: [drc list count total]"
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt

@@ -1,0 +1,80 @@
+Hold array layout
+=================
+
+The hold array is drawn by ``layout/hold_array.tcl``, a Magic script that places the kit's
+device generators and paints every capacitor plate, wire and via explicitly. ``make gds``
+writes ``build/layout/hold_array.gds``, and ``make layout`` draws it, runs
+``signoff run signoff/hold_array.toml`` (DRC, LVS, extraction and the ``array`` bench) and
+reruns the ``line`` bench on the extracted array.
+
+.. image:: hold_array_layout.png
+
+The picture is generated from the GDS by ``make picture`` (``layout/picture.py``) and shows
+metal3, metal4 and capm as outlines.
+
+Floorplan
+---------
+
+Each 1 pF capacitor is four ``sky130_fd_pr__cap_mim_m3_1`` units of 11 um by 11 um
+(1.001 pF with the model's perimeter term). The 32 active units sit in two rows of 16 on
+either side of a horizontal wiring channel, with a ring of dummy units around them. Every
+dummy has both plates tied, to vdd above the channel and to vss below it.
+
+Row one holds ``p0 n1 p2 n3 p1 n0 p3 n2 p2 n3 p0 n1 p3 n2 p1 n0`` from left to right. The
+n units mirror the p units about the array's centre line, and row two repeats row one with
+the sides exchanged. Every capacitor therefore has two units in each row, its centroid on
+the array's centre, and every active unit has an active or dummy unit on all four sides.
+
+The channel carries one metal2 track for each x and each h node, each between two vss
+shields. Every track spans the whole channel, so every node has the same length of track
+and couples only to the shields. A unit drops its x stub (metal3) and its h stub (metal4)
+across the whole band of its kind and connects to its own track with one via, so every stub
+of a kind has the same length whichever track it lands on.
+
+The p-side switches are placed to the left of the array and the n-side switches mirrored to
+the right. Above the channel are the global clamp and the four cell clamps (PMOS, in their
+own n-well rings tied to vdd), and below it the four read switches (NMOS, in substrate rings
+tied to vss). The gates and supplies run on metal2 buses above and below the array, which
+reach both sides.
+
+==================  ===========================  ================================
+node                extracted wiring capacitance largest part
+==================  ===========================  ================================
+h (each of eight)   129.0 to 129.2 fF            59.4 to 60.6 fF to the vss shields
+x (each of eight)   140.4 to 140.7 fF            71.7 to 72.5 fF to vss
+sp, sn              70.0 fF                      30.7 fF to vdd
+==================  ===========================  ================================
+
+These are from the Magic extraction of ``signoff run signoff/hold_array.toml``. Each h node
+also shows 44.4 fF to its own x node. Most of it is Magic's metal4 to metal3 overlap
+capacitance counted straight through the capm plate, which in silicon shields the two, so
+the extracted netlist overstates each capacitor by about 4 % and the cell gain by about
+0.5 %, equally in every cell. Cross-talk between cells stays below 1.9 fF for any pair of
+h nodes.
+
+Array bench
+-----------
+
+``benches/array.sp`` runs the extracted array alone. A 100 ohm differential source at 0.9 V
+common mode drives each cell's x nodes through a bench stand-in for the input switch (100 ohm
+while the cell tracks, with 100 ps edges). The array's own PMOS switches clamp h to vdd and
+release it at the sampling edge, and the array's own read switches take x to ``vrd``
+(0.6 V from a 20 ohm bench source). Each h node carries 70 fF for the follower gate that it
+sees in the line. The phases rotate as the non-overlap generator gives them, with a 5 ns
+period.
+
+Each cell samples -0.25 V for four rotations and then +0.25 V for four. The post script
+reads the differential hold voltage of each cell 200 ps before the edge that ends its read,
+fits gain and offset per cell, and prints ``gain_spread_pct``, the signed worst cell against
+the four-cell mean. Only samples with three like samples on each side are counted, because
+a level change couples from the tracking cell into the held ones and would appear as a gain
+difference of up to 0.1 % that is set by the stimulus and not by the array.
+
+| corner | gain | gain_spread_pct | run |
+|---|---|---|---|
+| tt | -0.8559 | 0.0275 | ``signoff sim signoff/hold_array.toml array --corner tt --samples 0`` |
+| ss_cold | -0.8700 | 0.0249 | the same at ss_cold |
+| ff_hot | -0.8399 | 0.0311 | the same at ff_hot |
+
+All figures are from the extracted layout. With 20 fixed-seed mismatch samples at tt,
+``signoff run`` gave a 3 sigma bound of 0.034 % for the ``array_gain_spread`` row.
