@@ -1,5 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/hold_array.tcl
-
 # switch sizes, total width and fingers, as in the schematic
 set clamp_width 40
 set clamp_fingers 4
@@ -77,7 +75,7 @@ proc other_side {net} {
     return [string map {p n n p} [string index $net 0]][string index $net 1]
 }
 
-# unit capacitor; grow widens the bottom plate outward for a dummy's tie
+# unit capacitor, its bottom plate widened by grow where a dummy is tied
 proc unit {cx yb {grow {0 0 0 0}}} {
     global unit_side plate_margin plate
     lassign $grow left bottom right top
@@ -100,6 +98,7 @@ proc device {type name ox oy width fingers} {
 # geometry of the generated devices, from the device origin
 proc stripe_x {ox i} {return [expr {$ox + 0.57 + 0.48 * $i}]}
 proc ring_right {ox fingers} {return [expr {$ox + 0.455 + 0.48 * $fingers + 0.77}]}
+proc ring_center {fingers} {return [expr {(1.14 + 0.48 * $fingers) / 2}]}
 
 proc via1_on_stripe {ox i yc} {
     set x [stripe_x $ox $i]
@@ -126,6 +125,12 @@ set clamp_finger_width [expr {double($clamp_width) / $clamp_fingers}]
 set read_finger_width [expr {double($read_width) / $read_fingers}]
 set p_diff_top [expr {0.83 + $clamp_finger_width}]
 set n_diff_top [expr {0.785 + $read_finger_width}]
+
+# source and drain straps 1.2 um inside the diffusion ends
+set p_low 2.03
+set p_high [expr {$p_diff_top - 1.2}]
+set n_low 1.985
+set n_high [expr {$n_diff_top - 1.2}]
 
 # active rows: p units of row one mirror into n units, row two swaps the sides
 set y_one $channel
@@ -183,14 +188,17 @@ foreach {cx sign} [list $left -1 $right 1] {
 
 # switches beside the array, p side drawn on the left and mirrored
 
-set clamp_pitch 6.0
+set clamp_pitch [expr {max(6.0, 2 * [ring_center $clamp_fingers] + 2.9)}]
 set clamp_end -22.5
+set first_clamp [expr {$clamp_end - 4 * $clamp_pitch}]
+set global_origin [expr {$first_clamp - 3.0 - [ring_right 0 $global_fingers]}]
+set read_shift [expr {$clamp_pitch / 2}]
 set p_row [expr {$channel + 0.8}]
 set n_row [expr {-8.5}]
 set bus_top [expr {$y_top + $plate + $grow + 3.0}]
 set bus_bottom [expr {$y_bottom - $grow - 3.0}]
-set bus_left -57.5
-set track_left -48.0
+set bus_left [expr {$global_origin - 1.0}]
+set track_left [expr {$first_clamp - 1.5}]
 
 # buses
 set top_buses {vdd smpb bpb0 bpb1 bpb2 bpb3}
@@ -239,17 +247,17 @@ foreach side {p n} {
     set supply_line {}
 
     # global clamp
-    set center [mirror $side [expr {-55.5 + 3.45}]]
-    set ox [expr {$center - 3.45}]
+    set center [mirror $side [expr {$global_origin + [ring_center $global_fingers]}]]
+    set ox [expr {$center - [ring_center $global_fingers]}]
     set oy $p_row
     device pfet_01v8 xg$side $ox $oy $global_width $global_fingers
     set line_start [expr {$ox + 0.4}]
     for {set i 0} {$i <= $global_fingers} {incr i} {
-        if {$i % 2} {via1_on_stripe $ox $i [expr {$oy + 2.5}]} else {via1_on_stripe $ox $i [expr {$oy + 8.5}]}
+        if {$i % 2} {via1_on_stripe $ox $i [expr {$oy + $p_low}]} else {via1_on_stripe $ox $i [expr {$oy + $p_high}]}
     }
-    rect m2 [expr {$ox + 0.4}] [expr {$oy + 8.0}] [expr {[stripe_x $ox $global_fingers] + 0.17}] [expr {$oy + 9.0}]
-    cut via2 [expr {$center}] [expr {$oy + 8.5}]
-    rect m3 [expr {$center - 0.5}] [expr {$oy + 8.0}] [expr {$center + 0.5}] [expr {[bus_y vdd] + 0.5}]
+    rect m2 [expr {$ox + 0.4}] [expr {$oy + $p_high - 0.5}] [expr {[stripe_x $ox $global_fingers] + 0.17}] [expr {$oy + $p_high + 0.5}]
+    cut via2 $center [expr {$oy + $p_high}]
+    rect m3 [expr {$center - 0.5}] [expr {$oy + $p_high - 0.5}] [expr {$center + 0.5}] [expr {[bus_y vdd] + 0.5}]
     cut via2 $center [bus_y vdd]
     lassign [gate_frame $ox $oy $global_fingers $p_diff_top 0.205] gx gy
     rect m1 $gx [expr {$gy - 0.23}] [expr {$gx + 0.32}] [expr {[bus_y smpb] + 0.5}]
@@ -259,15 +267,15 @@ foreach side {p n} {
 
     # cell clamps, h to the shared node
     for {set k 0} {$k < 4} {incr k} {
-        set center [mirror $side [expr {$clamp_end - $clamp_pitch * (4 - $k) + 1.53}]]
-        set ox [expr {$center - 1.53}]
+        set center [mirror $side [expr {$first_clamp + $clamp_pitch * $k + [ring_center $clamp_fingers]}]]
+        set ox [expr {$center - [ring_center $clamp_fingers]}]
         device pfet_01v8 xb$side$k $ox $oy $clamp_width $clamp_fingers
         for {set i 0} {$i <= $clamp_fingers} {incr i} {
-            if {$i % 2} {via1_on_stripe $ox $i [expr {$oy + 8.5}]} else {via1_on_stripe $ox $i [expr {$oy + 2.5}]}
+            if {$i % 2} {via1_on_stripe $ox $i [expr {$oy + $p_high}]} else {via1_on_stripe $ox $i [expr {$oy + $p_low}]}
         }
-        rect m2 [expr {$ox + 0.4}] [expr {$oy + 8.0}] [expr {[stripe_x $ox $clamp_fingers] + 0.17}] [expr {$oy + 9.0}]
-        cut via2 $center [expr {$oy + 8.5}]
-        rect m3 [expr {$center - 0.5}] $h_band_bottom [expr {$center + 0.5}] [expr {$oy + 9.0}]
+        rect m2 [expr {$ox + 0.4}] [expr {$oy + $p_high - 0.5}] [expr {[stripe_x $ox $clamp_fingers] + 0.17}] [expr {$oy + $p_high + 0.5}]
+        cut via2 $center [expr {$oy + $p_high}]
+        rect m3 [expr {$center - 0.5}] $h_band_bottom [expr {$center + 0.5}] [expr {$oy + $p_high + 0.5}]
         cut via2 $center [h_track $side$k]
         lassign [gate_frame $ox $oy $clamp_fingers $p_diff_top 0.205] gx gy
         rect m1 $gx [expr {$gy - 0.23}] [expr {$gx + 0.32}] [expr {[bus_y bpb$k] + 0.5}]
@@ -276,20 +284,20 @@ foreach side {p n} {
         cut via1 $ox [bus_y vdd] 0.26 0.4
         set line_end [stripe_x $ox $clamp_fingers]
     }
-    rect m2 [mirror $side -55.1] [expr {$oy + 2.0}] [mirror $side [expr {$clamp_end - 0.4}]] [expr {$oy + 3.0}]
+    rect m2 [mirror $side [expr {$global_origin + 0.4}]] [expr {$oy + $p_low - 0.5}] [mirror $side [expr {$clamp_end - 0.4}]] [expr {$oy + $p_low + 0.5}]
 
     # read switches, x to vrd
     set oy $n_row
     for {set k 0} {$k < 4} {incr k} {
-        set center [mirror $side [expr {$clamp_end - $clamp_pitch * (4 - $k) + 1.53 + 3.0}]]
-        set ox [expr {$center - 1.05}]
+        set center [mirror $side [expr {$first_clamp + $clamp_pitch * $k + [ring_center $clamp_fingers] + $read_shift}]]
+        set ox [expr {$center - [ring_center $read_fingers]}]
         device nfet_01v8 xr$side$k $ox $oy $read_width $read_fingers
         for {set i 0} {$i <= $read_fingers} {incr i} {
-            if {$i % 2} {via1_on_stripe $ox $i [expr {$oy + 5.5}]} else {via1_on_stripe $ox $i [expr {$oy + 2.0}]}
+            if {$i % 2} {via1_on_stripe $ox $i [expr {$oy + $n_high}]} else {via1_on_stripe $ox $i [expr {$oy + $n_low}]}
         }
-        rect m2 [expr {$ox + 0.4}] [expr {$oy + 5.0}] [expr {[stripe_x $ox $read_fingers] + 0.17}] [expr {$oy + 6.0}]
-        cut via2 $center [expr {$oy + 5.5}]
-        rect m3 [expr {$center - 0.5}] [expr {$oy + 5.0}] [expr {$center + 0.5}] $x_band_top
+        rect m2 [expr {$ox + 0.4}] [expr {$oy + $n_high - 0.5}] [expr {[stripe_x $ox $read_fingers] + 0.17}] [expr {$oy + $n_high + 0.5}]
+        cut via2 $center [expr {$oy + $n_high}]
+        rect m3 [expr {$center - 0.5}] [expr {$oy + $n_high - 0.5}] [expr {$center + 0.5}] $x_band_top
         cut via2 $center [x_track $side$k]
         lassign [gate_frame $ox $oy $read_fingers $n_diff_top 0.16] gx gy
         rect m1 $gx [expr {[bus_y rd$k] - 0.5}] [expr {$gx + 0.32}] [expr {$oy + 0.625}]
@@ -297,10 +305,11 @@ foreach side {p n} {
         rect m1 [expr {$ox - 0.16}] [expr {[bus_y vss] - 0.5}] [expr {$ox + 0.16}] [expr {$oy + 0.5}]
         cut via1 $ox [bus_y vss] 0.26 0.4
     }
-    set tap [mirror $side -46.0]
-    rect m2 $tap [expr {$oy + 1.5}] [mirror $side [expr {$clamp_end - 0.4}]] [expr {$oy + 2.5}]
-    cut via2 $tap [expr {$oy + 2.0}]
-    rect m3 [expr {$tap - 0.5}] [expr {[bus_y vrd] - 0.5}] [expr {$tap + 0.5}] [expr {$oy + 2.5}]
+    set tap [expr {$first_clamp + $read_shift - 0.5}]
+    rect m2 [mirror $side [expr {$tap - 0.5}]] [expr {$oy + $n_low - 0.5}] [mirror $side [expr {$clamp_end - 0.4}]] [expr {$oy + $n_low + 0.5}]
+    set tap [mirror $side $tap]
+    cut via2 $tap [expr {$oy + $n_low}]
+    rect m3 [expr {$tap - 0.5}] [expr {[bus_y vrd] - 0.5}] [expr {$tap + 0.5}] [expr {$oy + $n_low + 0.5}]
     cut via2 $tap [bus_y vrd]
 }
 

@@ -5,7 +5,7 @@ import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
 
-# capm, met4 and the vias above met2 hide the devices, so only the lower layers and capm outlines are shown
+# met3, met4 and capm are drawn as outlines, as filled they would hide every device
 shown = {
     (64, 20): "#a0a0ff", (65, 20): "#30c030", (66, 20): "#e04040", (67, 20): "#c080ff",
     (68, 20): "#4060ff", (69, 20): "#e0a000", (70, 20): "#00a0a0", (71, 20): "#d060d0",
