@@ -18,7 +18,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 gds: build/layout/hold_array.gds
 
 build/layout/hold_array.gds: layout/hold_array.tcl
-	mkdir -p build/layout
+	mkdir -p build/layout && rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/hold_array.tcl $@ > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
@@ -35,7 +35,7 @@ typ: build
 	$(SIGNOFF) sim signoff/secdl.toml line --corner tt
 	$(PYTHON) benches/line.py --print build/signoff/secdl.sim.line/spec/line/tt
 
-test: build
+test: build gds
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
