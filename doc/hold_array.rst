@@ -4,8 +4,8 @@ Hold array layout
 The hold array is drawn by ``layout/hold_array.tcl``, a Magic script that places the kit's
 device generators and paints every capacitor plate, wire and via explicitly. ``make gds``
 writes ``build/layout/hold_array.gds``, and ``make layout`` draws it, runs
-``signoff run signoff/hold_array.toml`` (DRC, LVS, extraction and the ``array`` bench) and
-reruns the ``line`` bench on the extracted array.
+``signoff run signoff/hold_array.toml`` (DRC, LVS, extraction, the ``array`` bench and the
+layout fault) and reruns the ``line`` bench on the extracted array.
 
 .. image:: hold_array_layout.png
 
@@ -40,17 +40,16 @@ reach both sides.
 ==================  ===========================  ================================
 node                extracted wiring capacitance largest part
 ==================  ===========================  ================================
-h (each of eight)   129.0 to 129.2 fF            59.4 to 60.6 fF to the vss shields
+h (each of eight)   129.1 to 129.4 fF            59.4 to 60.7 fF to the vss shields
 x (each of eight)   140.4 to 140.7 fF            71.7 to 72.5 fF to vss
-sp, sn              70.0 fF                      30.7 fF to vdd
+sp, sn              70.1 fF                      30.5 to 30.7 fF to vdd
 ==================  ===========================  ================================
 
 These are from the Magic extraction of ``signoff run signoff/hold_array.toml``. Each h node
 also shows 44.4 fF to its own x node. Most of it is Magic's metal4 to metal3 overlap
 capacitance counted straight through the capm plate, which in silicon shields the two, so
 the extracted netlist overstates each capacitor by about 4 % and the cell gain by about
-0.5 %, equally in every cell. Cross-talk between cells stays below 1.9 fF for any pair of
-h nodes.
+0.5 %, equally in every cell. No two h nodes of different cells share more than 1.9 fF.
 
 Array bench
 -----------
@@ -70,11 +69,41 @@ the four-cell mean. Only samples with three like samples on each side are counte
 a level change couples from the tracking cell into the held ones and would appear as a gain
 difference of up to 0.1 % that is set by the stimulus and not by the array.
 
-| corner | gain | gain_spread_pct | run |
-|---|---|---|---|
-| tt | -0.8559 | 0.0275 | ``signoff sim signoff/hold_array.toml array --corner tt --samples 0`` |
-| ss_cold | -0.8700 | 0.0249 | the same at ss_cold |
-| ff_hot | -0.8399 | 0.0311 | the same at ff_hot |
+=======  =======  ===============  =====================================
+corner   gain     gain_spread_pct  3 sigma bound, 20 mismatch samples
+=======  =======  ===============  =====================================
+tt       -0.8558  0.0274 %         0.023 to 0.033 %
+ss_cold  -0.8700  0.0247 %         0.021 to 0.029 %
+ff_hot   -0.8398  0.0310 %         0.026 to 0.037 %
+=======  =======  ===============  =====================================
 
-All figures are from the extracted layout. With 20 fixed-seed mismatch samples at tt,
-``signoff run`` gave a 3 sigma bound of 0.034 % for the ``array_gain_spread`` row.
+Every figure is from the extracted layout. The gain and the spread without mismatch come
+from ``signoff sim signoff/hold_array.toml array --corner CORNER --samples 0``. The bounds are
+the mean plus and minus three sigma of 20 fixed-seed mismatch samples, from
+``signoff run signoff/hold_array.toml`` at tt and from ``signoff sim`` at the other two
+corners, because ``signoff run`` draws mismatch samples at tt only. A run of the deck takes
+6 to 8 CPU seconds.
+
+The spread is systematic (cell 0 reads about 0.03 % more than the mean at every corner),
+and mismatch moves it by about 0.002 % (one sigma), because the gain depends on the capacitor only
+through its ratio to the hold-node parasitic and the follower gate.
+
+Effect on the line
+------------------
+
+With the extracted array in place of the schematic and its estimated plate and wire loads,
+the ``line`` bench at tt (``signoff sim signoff/secdl.toml line --corner tt``) gave the
+figures below. The other corners and the ``sfdr`` bench were not run on the extracted array.
+
+===============  ==========================  ===============
+figure           schematic with estimates    extracted array
+===============  ==========================  ===============
+lag_periods      3                           3
+order_errors     0                           0
+gain             0.8885                      0.8303
+stress_v         1.9135 V                    1.9419 V
+power_mw         1.428 mW                    1.521 mW
+===============  ==========================  ===============
+
+The gain falls because each hold node carries about 85 fF of real wiring (129 fF less the
+overlap counted through capm) where the schematic assumed 6 fF.
