@@ -93,7 +93,8 @@ Effect on the line
 
 With the extracted array in place of the schematic and its estimated plate and wire loads,
 the ``line`` bench at tt (``signoff sim signoff/secdl.toml line --corner tt``) gave the
-figures below. The other corners and the ``sfdr`` bench were not run on the extracted array.
+figures below. The first column is the same bench on the line as it stood before the array
+was drawn. The other corners and the ``sfdr`` bench were not run on the extracted array.
 
 ===============  ==========================  ===============
 figure           schematic with estimates    extracted array
