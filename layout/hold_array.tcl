@@ -148,7 +148,6 @@ for {set j 0} {$j < $columns} {incr j} {
     cut via2 [expr {$cx - 4.0}] [x_track $net]
     rect m4 [expr {$cx + 1.5}] $h_band_bottom [expr {$cx + 2.5}] [expr {$y_one + 1.0}]
     cut {m3 via2 via3} [expr {$cx + 2.0}] [h_track $net] 0.8 0.8
-    lappend units(x$net) [list $cx $y_one]
 
     unit $cx $y_two
     rect m3 [expr {$cx - 2.5}] -0.5 [expr {$cx - 1.5}] $x_band_top
@@ -187,14 +186,13 @@ foreach {cx sign} [list $left -1 $right 1] {
 }
 
 # switches beside the array, p side drawn on the left and mirrored
-
 set clamp_pitch [expr {max(6.0, 2 * [ring_center $clamp_fingers] + 2.9)}]
 set clamp_end -22.5
 set first_clamp [expr {$clamp_end - 4 * $clamp_pitch}]
 set global_origin [expr {$first_clamp - 3.0 - [ring_right 0 $global_fingers]}]
 set read_shift [expr {$clamp_pitch / 2}]
 set p_row [expr {$channel + 0.8}]
-set n_row [expr {-8.5}]
+set n_row [expr {-($n_diff_top + 0.87 + 0.845)}]
 set bus_top [expr {$y_top + $plate + $grow + 3.0}]
 set bus_bottom [expr {$y_bottom - $grow - 3.0}]
 set bus_left [expr {$global_origin - 1.0}]
@@ -244,14 +242,11 @@ foreach cx [list $left $center_x $right] {
 }
 
 foreach side {p n} {
-    set supply_line {}
-
     # global clamp
     set center [mirror $side [expr {$global_origin + [ring_center $global_fingers]}]]
     set ox [expr {$center - [ring_center $global_fingers]}]
     set oy $p_row
     device pfet_01v8 xg$side $ox $oy $global_width $global_fingers
-    set line_start [expr {$ox + 0.4}]
     for {set i 0} {$i <= $global_fingers} {incr i} {
         if {$i % 2} {via1_on_stripe $ox $i [expr {$oy + $p_low}]} else {via1_on_stripe $ox $i [expr {$oy + $p_high}]}
     }
@@ -262,7 +257,7 @@ foreach side {p n} {
     lassign [gate_frame $ox $oy $global_fingers $p_diff_top 0.205] gx gy
     rect m1 $gx [expr {$gy - 0.23}] [expr {$gx + 0.32}] [expr {[bus_y smpb] + 0.5}]
     cut via1 [expr {$gx + 0.16}] [bus_y smpb] 0.26 0.4
-    rect m1 [expr {$ox - 0.16}] [expr {$oy + 11.0}] [expr {$ox + 0.16}] [expr {[bus_y vdd] + 0.5}]
+    rect m1 [expr {$ox - 0.16}] [expr {$oy + $p_diff_top}] [expr {$ox + 0.16}] [expr {[bus_y vdd] + 0.5}]
     cut via1 $ox [bus_y vdd] 0.26 0.4
 
     # cell clamps, h to the shared node
@@ -280,9 +275,8 @@ foreach side {p n} {
         lassign [gate_frame $ox $oy $clamp_fingers $p_diff_top 0.205] gx gy
         rect m1 $gx [expr {$gy - 0.23}] [expr {$gx + 0.32}] [expr {[bus_y bpb$k] + 0.5}]
         cut via1 [expr {$gx + 0.16}] [bus_y bpb$k] 0.26 0.4
-        rect m1 [expr {$ox - 0.16}] [expr {$oy + 11.0}] [expr {$ox + 0.16}] [expr {[bus_y vdd] + 0.5}]
+        rect m1 [expr {$ox - 0.16}] [expr {$oy + $p_diff_top}] [expr {$ox + 0.16}] [expr {[bus_y vdd] + 0.5}]
         cut via1 $ox [bus_y vdd] 0.26 0.4
-        set line_end [stripe_x $ox $clamp_fingers]
     }
     rect m2 [mirror $side [expr {$global_origin + 0.4}]] [expr {$oy + $p_low - 0.5}] [mirror $side [expr {$clamp_end - 0.4}]] [expr {$oy + $p_low + 0.5}]
 
