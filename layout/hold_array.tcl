@@ -278,7 +278,8 @@ foreach side {p n} {
         rect m1 [expr {$ox - 0.16}] [expr {$oy + $p_diff_top}] [expr {$ox + 0.16}] [expr {[bus_y vdd] + 0.5}]
         cut via1 $ox [bus_y vdd] 0.26 0.4
     }
-    rect m2 [mirror $side [expr {$global_origin + 0.4}]] [expr {$oy + $p_low - 0.5}] [mirror $side [expr {$clamp_end - 0.4}]] [expr {$oy + $p_low + 0.5}]
+    set end [expr {[stripe_x [expr {$first_clamp + 3 * $clamp_pitch}] $clamp_fingers] + 0.3}]
+    rect m2 [mirror $side [expr {$global_origin + 0.4}]] [expr {$oy + $p_low - 0.5}] [mirror $side $end] [expr {$oy + $p_low + 0.5}]
 
     # read switches, x to vrd
     set oy $n_row
@@ -300,7 +301,9 @@ foreach side {p n} {
         cut via1 $ox [bus_y vss] 0.26 0.4
     }
     set tap [expr {$first_clamp + $read_shift - 0.5}]
-    rect m2 [mirror $side [expr {$tap - 0.5}]] [expr {$oy + $n_low - 0.5}] [mirror $side [expr {$clamp_end - 0.4}]] [expr {$oy + $n_low + 0.5}]
+    set end [expr {$first_clamp + 3 * $clamp_pitch + [ring_center $clamp_fingers] + $read_shift - [ring_center $read_fingers]}]
+    set end [expr {[stripe_x $end $read_fingers] + 0.3}]
+    rect m2 [mirror $side [expr {$tap - 0.5}]] [expr {$oy + $n_low - 0.5}] [mirror $side $end] [expr {$oy + $n_low + 0.5}]
     set tap [mirror $side $tap]
     cut via2 $tap [expr {$oy + $n_low}]
     rect m3 [expr {$tap - 0.5}] [expr {[bus_y vrd] - 0.5}] [expr {$tap + 0.5}] [expr {$oy + $n_low + 0.5}]
