@@ -1,10 +1,11 @@
-# switch sizes, total width and fingers, as in the schematic
+# switch sizes, total width and fingers, and the read device, as in the schematic
 set clamp_width 40
 set clamp_fingers 4
 set global_width 120
 set global_fingers 12
 set read_width 12
 set read_fingers 2
+set read_device nfet_01v8_lvt
 
 # unit capacitor and array pitch
 set unit_side 11.0
@@ -286,7 +287,7 @@ foreach side {p n} {
     for {set k 0} {$k < 4} {incr k} {
         set center [mirror $side [expr {$first_clamp + $clamp_pitch * $k + [ring_center $clamp_fingers] + $read_shift}]]
         set ox [expr {$center - [ring_center $read_fingers]}]
-        device nfet_01v8 xr$side$k $ox $oy $read_width $read_fingers
+        device $read_device xr$side$k $ox $oy $read_width $read_fingers
         for {set i 0} {$i <= $read_fingers} {incr i} {
             if {$i % 2} {via1_on_stripe $ox $i [expr {$oy + $n_high}]} else {via1_on_stripe $ox $i [expr {$oy + $n_low}]}
         }
