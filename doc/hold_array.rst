@@ -33,16 +33,16 @@ of a kind has the same length whichever track it lands on.
 
 The p-side switches are placed to the left of the array and the n-side switches mirrored to
 the right. Above the channel are the global clamp and the four cell clamps (PMOS, in their
-own n-well rings tied to vdd), and below it the four read switches (NMOS, in substrate rings
-tied to vss). The gates and supplies run on metal2 buses above and below the array, which
+own n-well rings tied to vdd), and below it the four read switches (low-threshold NMOS, in
+substrate rings tied to vss). The gates and supplies run on metal2 buses above and below the array, which
 reach both sides.
 
 ==================  ===========================  ================================
 node                extracted wiring capacitance largest part
 ==================  ===========================  ================================
 h (each of eight)   129.1 to 129.4 fF            59.4 to 60.7 fF to the vss shields
-x (each of eight)   140.4 to 140.7 fF            71.7 to 72.5 fF to vss
-sp, sn              70.1 fF                      30.5 to 30.7 fF to vdd
+x (each of eight)   140.4 to 140.6 fF            71.7 to 72.5 fF to vss
+sp, sn              69.7 fF                      30.5 fF to vdd         
 ==================  ===========================  ================================
 
 These are from the Magic extraction of ``signoff run signoff/hold_array.toml``. Each h node
@@ -72,9 +72,9 @@ difference of up to 0.1 % that is set by the stimulus and not by the array.
 =======  =======  ===============  =====================================
 corner   gain     gain_spread_pct  3 sigma bound, 20 mismatch samples
 =======  =======  ===============  =====================================
-tt       -0.8558  0.0274 %         0.023 to 0.033 %
-ss_cold  -0.8700  0.0247 %         0.021 to 0.029 %
-ff_hot   -0.8398  0.0310 %         0.026 to 0.037 %
+tt       -0.8558  0.0273 %         0.021 to 0.033 %
+ss_cold  -0.8700  0.0246 %         0.019 to 0.030 %
+ff_hot   -0.8398  0.0310 %         0.024 to 0.037 %
 =======  =======  ===============  =====================================
 
 Every figure is from the extracted layout. The gain and the spread without mismatch come
@@ -92,19 +92,32 @@ Effect on the line
 ------------------
 
 With the extracted array in place of the schematic and its estimated plate and wire loads,
-the ``line`` bench at tt (``signoff sim signoff/secdl.toml line --corner tt``) gave the
-figures below. The first column is the same bench on the line as it stood before the array
-was drawn. The other corners and the ``sfdr`` bench were not run on the extracted array.
+the ``line`` bench (``signoff sim signoff/secdl.toml line --corner CORNER``) gave the figures
+below. The first column is the same bench on the line as it stood before the array was
+drawn. The ``sfdr`` bench was not run on the extracted array.
 
-===============  ==========================  ===============
-figure           schematic with estimates    extracted array
-===============  ==========================  ===============
-lag_periods      3                           3
-order_errors     0                           0
-gain             0.8885                      0.8303
-stress_v         1.9135 V                    1.9419 V
-power_mw         1.428 mW                    1.521 mW
-===============  ==========================  ===============
+============  ===============  =======================  ====================  ==============
+corner        figure           schematic, estimates     extracted, standard   extracted, lvt
+============  ===============  =======================  ====================  ==============
+tt            order_errors     0                        0                     0
+tt            gain             0.8885                   0.8303                0.8302
+tt            stress_v         1.9135 V                 1.9419 V              1.9419 V
+tt            power_mw         1.428 mW                 1.521 mW              1.521 mW
+ss_cold       order_errors     0                        9                     0
+ss_cold       gain             0.8983                   0.5747                0.8433
+ff_hot        order_errors     not run                  0                     0
+ff_hot        gain             not run                  0.8084                0.8083
+ff_hot        stress_v         not run                  2.1551 V              2.1541 V
+============  ===============  =======================  ====================  ==============
 
-The gain falls because each hold node carries about 85 fF of real wiring (129 fF less the
-overlap counted through capm) where the schematic assumed 6 fF.
+Every run gave lag_periods = 3. The gain falls at every corner because each hold node
+carries about 85 fF of real wiring (129 fF less the overlap counted through capm) where the
+schematic assumed 6 fF, and each x node about 96 fF where it assumed 13 fF.
+
+At ss_cold the standard read switch failed. ``vrd`` is 0.748 V there, so the switch has about
+0.1 V of gate overdrive, and with the extracted loads x was still up to 73 mV above ``vrd``
+when the read ended (cell 0, p side, for a 1.05 V sample). The read switches are therefore
+``nfet_01v8_lvt`` of the same size. A trial with the standard device at twice the width gave
+8 order errors and a gain of 0.7146. In hold its gate sits at 0 V and its source at ``vrd``,
+so it is held off by minus ``vrd``. The ``droop`` bench was not run, so its leakage is not
+measured.
