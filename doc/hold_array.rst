@@ -37,13 +37,13 @@ own n-well rings tied to vdd), and below it the four read switches (low-threshol
 substrate rings tied to vss). The gates and supplies run on metal2 buses above and below the array, which
 reach both sides.
 
-==================  ===========================  ================================
-node                extracted wiring capacitance largest part
-==================  ===========================  ================================
-h (each of eight)   129.1 to 129.4 fF            59.4 to 60.7 fF to the vss shields
-x (each of eight)   140.4 to 140.6 fF            71.7 to 72.5 fF to vss
-sp, sn              69.7 fF                      30.5 fF to vdd         
-==================  ===========================  ================================
+=================  ============================  ==================================
+node               extracted wiring capacitance  largest part
+=================  ============================  ==================================
+h (each of eight)  129.1 to 129.4 fF             59.4 to 60.7 fF to the vss shields
+x (each of eight)  140.4 to 140.6 fF             71.7 to 72.5 fF to vss
+sp, sn             69.7 fF                       30.5 fF to vdd
+=================  ============================  ==================================
 
 These are from the Magic extraction of ``signoff run signoff/hold_array.toml``. Each h node
 also shows 44.4 fF to its own x node. Most of it is Magic's metal4 to metal3 overlap
