@@ -1,4 +1,4 @@
-* wire loads outside the hold array are estimates; the array's own come from its extraction
+* estimated wire loads, outside the hold array only
 .subckt secdl_core in_p in_n out_p out_n clk rst_n ibias vdd vss
 
 * ring, one input and one output vector across the bridge
