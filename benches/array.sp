@@ -42,14 +42,14 @@ vbpb2 bpb2_src 0 pulse({vdd} 0 10.35n 100p 100p 4.8n 20n)
 rbpb2 bpb2_src bpb2 100
 vbpb3 bpb3_src 0 pulse({vdd} 0 15.35n 100p 100p 4.8n 20n)
 rbpb3 bpb3_src bpb3 100
-vrd0 rd0_src 0 pulse(0 {vdd} 15.55n 100p 100p 4.5n 20n)
-rrd0 rd0_src rd0 100
-vrd1 rd1_src 0 pulse(0 {vdd} 20.55n 100p 100p 4.5n 20n)
-rrd1 rd1_src rd1 100
-vrd2 rd2_src 0 pulse(0 {vdd} 25.55n 100p 100p 4.5n 20n)
-rrd2 rd2_src rd2 100
-vrd3 rd3_src 0 pulse(0 {vdd} 30.55n 100p 100p 4.5n 20n)
-rrd3 rd3_src rd3 100
+vread0 rd0_src 0 pulse(0 {vdd} 15.55n 100p 100p 4.5n 20n)
+rread0 rd0_src rd0 100
+vread1 rd1_src 0 pulse(0 {vdd} 20.55n 100p 100p 4.5n 20n)
+rread1 rd1_src rd1 100
+vread2 rd2_src 0 pulse(0 {vdd} 25.55n 100p 100p 4.5n 20n)
+rread2 rd2_src rd2 100
+vread3 rd3_src 0 pulse(0 {vdd} 30.55n 100p 100p 4.5n 20n)
+rread3 rd3_src rd3 100
 
 * follower gate seen by each hold node in the line
 cgp0 hp0 0 70f
