@@ -25,13 +25,14 @@ build/layout/hold_array.gds: layout/hold_array.tcl
 layout: build gds
 	$(SIGNOFF) run signoff/hold_array.toml
 	$(SIGNOFF) sim signoff/secdl.toml line --corner tt
+	$(SIGNOFF) sim signoff/secdl.toml sfdr --corner tt
 
 picture: doc/hold_array_layout.png
 
 doc/hold_array_layout.png: build/layout/hold_array.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
-typ: build
+typ: build gds
 	$(SIGNOFF) sim signoff/secdl.toml line --corner tt
 	$(PYTHON) benches/line.py --print build/signoff/secdl.sim.line/spec/line/tt
 

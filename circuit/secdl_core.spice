@@ -45,7 +45,7 @@ cgn gn vss 15f
 coutp out_p vss 10f
 coutn out_n vss 10f
 
-* phase lines across the array
+* phase lines from the generator to the array and the read mux
 ctrk0 trk0 vss 15f
 ctrk1 trk1 vss 15f
 ctrk2 trk2 vss 15f
