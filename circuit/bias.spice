@@ -36,8 +36,8 @@ xmcc vss vbc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 * tt and ss_cold and sits below vdd at ff_hot, where a hold node kicked above the rail would overstress
 * the cell switch and the read gate. The stack devices sit in their own wells.
 xmph vhold pb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
-xmh1 vhold hs hs vhold sky130_fd_pr__pfet_01v8 w=576 l=0.5 nf=32 ad=83.52 as=88.74 pd=585.28 ps=621.86
-xmh2 hs vss vss hs sky130_fd_pr__pfet_01v8 w=576 l=0.5 nf=32 ad=83.52 as=88.74 pd=585.28 ps=621.86
+xmh1 vhold hs hs vhold sky130_fd_pr__pfet_01v8 w=768 l=0.5 nf=32 ad=111.36 as=118.32 pd=777.28 ps=825.86
+xmh2 hs vss vss hs sky130_fd_pr__pfet_01v8 w=768 l=0.5 nf=32 ad=111.36 as=118.32 pd=777.28 ps=825.86
 
 * vhold decoupling, nmos in inversion, 9.4 pF
 xmch vss vhold vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
