@@ -31,7 +31,7 @@ xmcd vdd vrd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40
 xmcn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmcc vss vbc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* hold-node and switch logic rail, within 30 mV of vdd at ss_cold and about 1.82 V at ff_hot
+* hold-node and switch logic rail, within 15 mV of vdd at tt and ss_cold and about 1.80 V at ff_hot
 * The diode stack takes the 400 uA feed only where the thresholds are low, so vhold stays near vdd at
 * tt and ss_cold and sits below vdd at ff_hot, where a hold node kicked above the rail would overstress
 * the cell switch and the read gate. The stack devices sit in their own wells.

@@ -71,15 +71,40 @@ Releasing the bootstrap capacitor's bottom plate with the inverted ``trk`` let i
 -0.5 V when the gate drive shared its charge. The plate is now held by a device whose
 gate follows the gate-discharge node, so it is released only once the switch gate is up.
 
-Logic nodes overshoot the rails at ff_hot
------------------------------------------
+Hold nodes and switch logic passed the stress limit at ff_hot
+-------------------------------------------------------------
 
-At 1.98 V any node held at a rail and kicked by a fast edge puts more than 1.98 V across a
-device whose other terminal sits at the opposite rail. In the bootstrap switch testbench
-at ff_hot, ``pg`` rises above vdd on the ``trk`` edge while the gate is at 0 V (2.050 V),
-and the inverted ``trk`` overshoots in the same way (2.040 V). A current-limited supply for
-the inverters made them too weak at ss_cold, and a diode that held the discharged gate
-above ground cost too much boost. The row stays open.
+At ff_hot the supply equals the 1.98 V limit, so any node pushed past a rail while its
+partner sits at the other rail fails. When x moved during track (a step while a cell
+tracks, or x jumping at track start) the 1 pF capacitor lifted h, which reached vdd only
+through the cell and global clamps, and the ``line`` run at ff_hot gave 2.160 V (the read
+gate against h). Inside the bootstrap switch, fast edges carried ``pg``, ``trkb``, ``rst``
+and ``trk`` 20 to 60 mV past vdd, and ``trk``, the gate, ``dis`` and ``smpb`` dipped 10 to
+35 mV below vss. A current-limited supply for the switch's inverters, tried first, made
+them too weak at ss_cold.
+
+Four attempts followed, each checked with the ``line`` bench at ff_hot and ss_cold:
+
+#. h clamped to a ``vhold`` rail in the bias block, a PMOS feed into a two-diode PMOS stack
+   that conducts only where thresholds are low, with the hold array's wells and global
+   clamp sources on it. h then peaked at 1.851 V, but the switch nodes gave 2.040 V
+   (``pg`` against the gate).
+#. The switch's supply pin and the ``trk`` drivers also on ``vhold``. This gave 2.029 V,
+   with ``trk``, the gate, ``dis`` and ``smpb`` still dipping below vss, and 3 order errors
+   at ss_cold, because the bootstrap capacitors recharged from a rail still recovering
+   from the deck's initial conditions.
+#. The bootstrap recharge and the gate limiter kept on vdd, the switch logic and the
+   ``trk`` drivers run from ``vhold``, and the gate, ``trk`` and ``smpb`` discharged to
+   ``vlow``, a 30 to 80 mV rail from a 100 uA feed into a 200 ohm poly resistor, with a
+   400 uA ``vhold`` feed. On the schematic this gave 1.956 V at ff_hot, 1.892 V at tt and
+   1.705 V at ss_cold, with no order error and gain 0.899 at ss_cold.
+#. With the drawn array the hold nodes carry their extracted wiring, and the same circuit
+   gave 1.987 V at ff_hot (the read-gate NMOS against h, which the ``smpb`` edge lifts
+   through the shared node). The ``vhold`` diodes were widened from 576 to 768 um. In an
+   operating point of the bias block alone this lowers ``vhold`` at ff_hot from 1.828 to
+   1.796 V and moves it by less than 3 mV at tt (1.789 V) and ss_cold (1.620 V). The
+   ``line`` runs on the extracted array then gave 1.951 V at ff_hot, 1.925 V at tt and
+   1.716 V at ss_cold.
 
 Output bridge delays ignored
 ----------------------------
@@ -172,6 +197,46 @@ entered, eight runs shared the machine and each ran two to three times slower th
 the ``line`` runs took 40 to 57 CPU minutes and the ss_cold ``sfdr`` runs more than 57. The
 whole run would have passed CI's 120 minutes, so only ``line`` and ``noise`` stay entered
 until the decks or the circuit run faster.
+
+Read cell's clamp leaked during the droop stall
+-----------------------------------------------
+
+During the three-period stall of the ``droop`` deck one cell is read for 20 ns with h near
+1.4 V, while its 40 um clamp PMOS had gate and source at vdd. The ``droop`` run at ff_hot
+gave 1.144 mV, all from that cell. Its charge before the read moved 8 uV, while its h and g
+moved 1.20 and 1.18 mV during the read. Alone at ff_hot and 85 C that PMOS leaks 64 nA with
+0.58 V across it. With the clamp sources and wells on ``vhold`` the clamp is held off by
+about 0.16 V of reverse gate drive at ff_hot and leaks 0.76 nA, and the schematic
+``droop`` run at ff_hot gave 0.262 mV.
+
+Drawn array left the read unsettled at ss_cold
+----------------------------------------------
+
+With the extracted array in the line, each x node carries about 96 fF and each h node about
+85 fF of real wiring, against the 13 and 6 fF estimates. At ss_cold ``vrd`` is 0.748 V, so
+the standard read NMOS had about 0.1 V of gate drive, and x was still up to 73 mV above
+``vrd`` when the read ended. The ``line`` run at ss_cold gave 9 order errors and gain 0.575.
+The standard device at twice the width gave 8 errors and gain 0.715. The read switches are
+now ``nfet_01v8_lvt`` of the same size, which gave no order error and gain 0.843. In hold
+their gate sits at 0 V and their source at ``vrd``, so they are held off by minus ``vrd``.
+
+Unshielded array channel coupled the cells' hold nodes
+------------------------------------------------------
+
+The first drawn channel ran the x and h tracks at 1.2 um pitch with no shields. The h nodes
+came out at 111.3 to 116.8 fF, the two tracks at the band edges about 5 fF lower, and
+neighbouring h tracks of different cells shared 18 to 20 fF, in an extraction by
+``signoff run signoff/hold_array.toml --only drc,lvs,pex``. A vss shield now runs beside
+every track, which gives 129.0 to 129.4 fF and at most 1.9 fF between the h nodes of any two
+cells.
+
+Array bench stimulus set the gain spread
+----------------------------------------
+
+The first ``array`` deck changed the input level every rotation. A level change couples from
+the tracking cell into the held ones, so at tt with 20 samples ``gain_spread_pct`` came out
+at -0.117 or 0.113 %, the worst cell flipping between cells 0 and 3. Only samples with three
+like samples on each side are now counted, and the spread is 0.027 %.
 
 Warnings in the run logs
 ------------------------
