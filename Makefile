@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: build typ test clean gds layout picture
+.PHONY: build typ test clean gds layout picture tolerance crossed
 
 build: build/ring/ring.so
 
@@ -31,6 +31,14 @@ picture: doc/hold_array_layout.png
 
 doc/hold_array_layout.png: build/layout/hold_array.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+
+tolerance: build gds
+	$(SIGNOFF) sim signoff/secdl.toml sfdr --corner tt
+	$(PYTHON) benches/tolerance.py
+
+crossed: build gds
+	$(SIGNOFF) sim benches/corners/crossed.toml line
+	$(SIGNOFF) sim benches/corners/crossed.toml sfdr --at vin_pp=0.4
 
 typ: build gds
 	$(SIGNOFF) sim signoff/secdl.toml line --corner tt

@@ -41,7 +41,8 @@ figure is still unmet at some corner stands in ``signoff/pending``.
        output at one instant, so no bench would see it.
      - blocks SFDR on silicon
      - One global bottom-plate switch per side opens on the clock through one shared path.
-       Each cell's own switch opens at least 50 ps later.
+       Each cell's own switch opens at least 50 ps later, on a release latched from the
+       same path, because the shared node passes on a share of the cell edge's timing.
      - project row ``sfdr_skewed_ring`` on ``sfdr_skew``, and a goal within 1 dB of ``sfdr``
    * - R4
      - The reset level ``vcm`` followed a PMOS diode while g follows an NMOS threshold. At
@@ -130,7 +131,8 @@ figure is still unmet at some corner stands in ``signoff/pending``.
        the read-gate NMOS hold 0 V on their gates, and logic nodes in the switch overshoot
        the rail on fast edges. ``stress_v`` reached 2.13 to 2.16 V.
      - blocks switch_stress
-     - Open, see the status below.
+     - The hold nodes clamp to a ``vhold`` rail that falls below vdd only where thresholds
+       are low, and the switch logic and ``trk`` drivers run between ``vlow`` and ``vhold``.
      - ``switch_stress`` at every corner
    * - L5
      - ngspice lowers the truncation tolerance to 1 when XSPICE devices are present.
@@ -157,22 +159,34 @@ figure is still unmet at some corner stands in ``signoff/pending``.
 Status of the covering runs
 ---------------------------
 
-Every run named here is of the schematic.
+The runs named here are one whole ``signoff run`` of the present configuration, with the
+hold array extracted from its layout and every other block on the schematic, unless a line
+says otherwise.
 
-- R1: ``noise`` at tt gives 308 uV rms against the 400 uV limit. The read gates are
-  480 ohm and the read switches 170 ohm at tt; at ss_cold they are 910 ohm and 1.9 kohm,
-  which the noise row, stated at tt, does not judge.
-- R2 and S1: ``switch_stress`` gave 1.962 V at tt from reset release. At ff_hot the run
-  stopped at 207 ns after showing 2.124 V, from logic nodes in the bootstrap switch that
-  overshoot the rails, so the row is open.
-- R3: ``benches/sfdr_skew.sp`` is written but not yet in the configuration, so the skew row
-  and its goal are open.
-- R4 and R9: ``sample_order`` met at tt in a ``signoff sim`` run; the CI runs at tt and
-  ff_hot stop before their last counted sample, so the row is open.
-- R5: ``delay`` gave 3 periods at tt.
-- R6: the tolerance rerun of ``sfdr`` is not recorded yet.
-- R7: CI's own time ran over 120 minutes with every deck entered, so the ``sfdr``,
-  ``sfdr_skew``, ``mismatch`` and ``droop`` decks wait outside the configuration.
-- R8: the gap from the clock edge to the new read is 1.16 ns at tt and 1.76 ns at ss_cold
-  in the generator's testbench, over the 0.6 and 1.0 ns budget, because the reset pulse
-  waits for every read gate to open. ``droop`` has no finished run yet.
+- R1: ``noise`` at tt gives 297 uV rms against the 400 uV limit.
+- R2, S1 and L4: ``switch_stress`` gave 1.925, 1.716 and 1.951 V at tt, ss_cold and ff_hot
+  from reset release. In a copy of the ff_hot ``line`` deck stopped at 40 ns, where the input
+  is constant, the first tracks after a reset from leaked hold nodes stayed at the level of
+  every later track start, so the reset case adds no stress of its own. Before the ``vhold``
+  rail that level was 2.15 V at ff_hot, which is item L4.
+- R3: the skewed copy gave 66.94, 69.27 and 63.29 dBc against 67.84, 69.24 and 65.37 dBc
+  unskewed. The 2.08 dB at ff_hot misses the 1 dB goal, which stands in ``signoff/pending``.
+  On the schematic, with the latched clamp release, the difference was 0.12 dB at ff_hot;
+  before it, 20 dB.
+- R4, R9, L3 and L7: ``sample_order`` and ``delay`` met at every corner, with fitted
+  sampling delays of 285, 330 and 265 ps after the clock edge. In a ``signoff sim`` run of
+  ``line`` at ss_cold on the schematic, a full-scale step was read out by every cell within
+  0.79 mV.
+- R5: ``delay`` gave 3 periods at every corner.
+- R6 and L5: the tolerance rerun of ``sfdr`` at tt is made by ``make tolerance``; its
+  figures are in the failure notes.
+- R7: the whole run took 122 CPU minutes (19 minutes on 8 cores) with every bench, 20
+  mismatch samples and both planted faults.
+- R8: ``droop`` gave 0.284, 0.354 and 0.304 mV at 85 C. The gap from the clock edge to the
+  new read was not measured on the present generator.
+- L1 and L2: ``sfdr`` gave 67.84, 69.24 and 65.37 dBc at 0.4 Vpp, limited by interleaving
+  spurs from the drawn array's systematic cell gain differences (up to 0.1 %). On the
+  schematic it gave 74 to 79 dBc.
+- L3a: the droop deck now steps its input a whole rotation before the reference read-outs.
+- L6: outputs are read 200 ps before the clock edge, and the known-answer tests cover both
+  the read instant and the fitted sampling delay.

@@ -91,33 +91,22 @@ through its ratio to the hold-node parasitic and the follower gate.
 Effect on the line
 ------------------
 
-With the extracted array in place of the schematic and its estimated plate and wire loads,
-the ``line`` bench (``signoff sim signoff/secdl.toml line --corner CORNER``) gave the figures
-below. The first column is the same bench on the line as it stood before the array was
-drawn. The ``sfdr`` bench was not run on the extracted array.
+In the line the array's ``vdd`` pin, which carries its n-wells, the global clamp sources and
+the upper dummies, is tied to the ``vhold`` rail of the bias block. With the extracted array
+in place of the schematic and its estimated plate and wire loads, the cell gain fell from
+0.889 to 0.830 at tt, because each hold node carries about 85 fF of real wiring (129 fF less
+the overlap counted through capm) where the schematic assumed 6 fF, and each x node about
+96 fF where it assumed 13 fF.
 
-============  ===============  =======================  ====================  ==============
-corner        figure           schematic, estimates     extracted, standard   extracted, lvt
-============  ===============  =======================  ====================  ==============
-tt            order_errors     0                        0                     0
-tt            gain             0.8885                   0.8303                0.8302
-tt            stress_v         1.9135 V                 1.9419 V              1.9419 V
-tt            power_mw         1.428 mW                 1.521 mW              1.521 mW
-ss_cold       order_errors     0                        9                     0
-ss_cold       gain             0.8983                   0.5747                0.8433
-ff_hot        order_errors     not run                  0                     0
-ff_hot        gain             not run                  0.8084                0.8083
-ff_hot        stress_v         not run                  2.1551 V              2.1541 V
-============  ===============  =======================  ====================  ==============
+At ss_cold the standard read switch then failed. ``vrd`` is 0.748 V there, so the switch had
+about 0.1 V of gate overdrive, and x was still up to 73 mV above ``vrd`` when the read ended
+(cell 0, p side, for a 1.05 V sample). The ``line`` bench gave 9 order errors and a gain of
+0.575. The read switches are therefore ``nfet_01v8_lvt`` of the same size, which gave no
+order error and a gain of 0.843. A trial with the standard device at twice the width gave 8
+order errors and a gain of 0.715. In hold the gate sits at 0 V and the source at ``vrd``,
+so the switch is held off by minus ``vrd``.
 
-Every run gave lag_periods = 3. The gain falls at every corner because each hold node
-carries about 85 fF of real wiring (129 fF less the overlap counted through capm) where the
-schematic assumed 6 fF, and each x node about 96 fF where it assumed 13 fF.
-
-At ss_cold the standard read switch failed. ``vrd`` is 0.748 V there, so the switch has about
-0.1 V of gate overdrive, and with the extracted loads x was still up to 73 mV above ``vrd``
-when the read ended (cell 0, p side, for a 1.05 V sample). The read switches are therefore
-``nfet_01v8_lvt`` of the same size. A trial with the standard device at twice the width gave
-8 order errors and a gain of 0.7146. In hold its gate sits at 0 V and its source at ``vrd``,
-so it is held off by minus ``vrd``. The ``droop`` bench was not run, so its leakage is not
-measured.
+The line's own figures on the extracted array are listed under Results in the secdl overview. The
+drawn array adds a systematic cell-to-cell gain difference of up to 0.1 % in the line
+(against 0.03 % in the ``array`` bench, whose phases are ideal), which sets the interleaving
+spurs of the ``sfdr`` bench.

@@ -13,8 +13,8 @@ single path, so the ring's skew does not move it. A one-hot ring in SystemVerilo
 the cell and a non-overlap generator forms the switch phases.
 
 ```
-            +------------------ hold_array (4 cells x 2 sides, 1 pF each) ------------------+
- in_p/in_n  |  bootstrap_switch x8     x  ||  h     cell PMOS -- global PMOS (smpb) -- vdd   |
+            +---------------- hold_array (drawn, 4 cells x 2 sides, 1 pF each) -------------+
+ in_p/in_n  |  bootstrap_switch x8     x  ||  h     cell PMOS -- global PMOS (smpb) -- vhold |
  ---------->|  in ----/ /---- x -------- MIM ------+---------------------------------------  |
             |                 |                    |                                         |
             |        read NMOS (rd) to vrd         +-- read_mux TG (rd/rdb) --> gp/gn        |
@@ -22,7 +22,7 @@ the cell and a non-overlap generator forms the switch phases.
                                                                             |  gp-gn reset (rst)
                                                                       follower (lvt, DNW) --> out_n/out_p
  clk, rst_n --> ring (d_cosim) --> buf_2 x4 --> nonoverlap --> smpb, trk, bpb, rd, rdb, rst
- ibias -------> bias --> vbn, vbc (follower sinks), vrd (read level)
+ ibias -------> bias --> vbn, vbc (follower sinks), vrd (read level), vhold, vlow (switch rails)
 ```
 
 ## Pins
@@ -38,30 +38,45 @@ the cell and a non-overlap generator forms the switch phases.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated junction,
-plate and wire capacitance); no layout is drawn yet and the model is not built yet. Limits
-are the specification's. The last column names the run that made each figure; CI's own
-run is `signoff run signoff/secdl.toml`.
+The figures below come from a whole `signoff run signoff/secdl.toml` of the present
+configuration, made on this machine before CI, with every block on transistors and the
+hold array simulated from its Magic extraction (capacitance only); the other blocks are
+schematics with estimated junction and wire loads. The array's own row comes from
+`signoff run signoff/hold_array.toml` on the extracted array alone. The model is not built
+yet. Limits are the specification's; margin is the distance to the limit.
 
-| row | limit | figure | corner | from | run |
+| row | limit | tt | ss_cold | ff_hot | least margin |
 |---|---|---|---|---|---|
-| function_typ | 0 samples out of order | 0 (lag 3, gain 0.893) | tt | schematic | a `signoff sim` run of `line` with default gmin and abstol, its waveform read by the present post script; the CI run with the present tolerances stops at 236 ns |
-| delay | 3 periods | 3 | tt | schematic | the same `signoff sim` run |
-| sample_order | 0 | 0 at tt; not measured at ss_cold and ff_hot | tt | schematic | the same run; the CI runs at ff_hot stop at 207 ns |
-| switch_stress | at most 1.98 V | 1.962 V at tt, 2.124 V at ff_hot before its run stopped | tt, ff_hot | schematic | `signoff sim` at tt; CI run at ff_hot |
-| power | at most 5 mW | 1.31 mW | tt | schematic | the same `signoff sim` run |
-| power_low (stretch) | at most 3 mW | 1.31 mW | tt | schematic | the same run |
-| noise | at most 400 uV rms | 308 uV rms (estimate from `.noise`) | tt | schematic | `signoff run` in CI |
-| sfdr | at least 50 dBc | 30.1 dBc (0.4 Vpp, bin 31) | tt | schematic | a first `signoff run`, solver settings before the present ones |
-| sfdr_wide (stretch) | at least 56 dBc | 35.2 dBc at tt, 26.3 dBc at ff_hot | tt, ff_hot | schematic | a `signoff run` with the present settings |
-| offset | at most 3 mV, 3 sigma | -7.0 to 4.2 mV over 11 samples | tt | schematic | the same run, stopped after 11 of 20 samples |
-| gain_spread | at most 0.5 %, 3 sigma | -3.8 to 3.5 % over 11 samples | tt | schematic | the same run |
-| droop | at most 0.5 mV at 85 C | not measured | | | |
+| function_typ | 0 samples | 0 | | | met |
+| delay | 3 periods | 3 | 3 | 3 | met |
+| sample_order | 0 samples | 0 | 0 | 0 | met |
+| switch_stress | at most 1.98 V | 1.925 V | 1.716 V | 1.951 V | 29 mV |
+| sfdr (0.4 Vpp, bin 31) | at least 50 dBc | 67.84 | 69.24 | 65.37 | 15.4 dB |
+| sfdr_wide (stretch, 0.6 Vpp) | at least 56 dBc | 68.15 | 69.37 | 65.54 | 9.5 dB |
+| offset (3 sigma, 20 samples) | within 3 mV | -0.88 to 0.61 mV | | | 2.1 mV |
+| gain_spread (3 sigma, 20 samples) | within 0.5 % | -0.130 to 0.015 % | | | 0.37 % |
+| droop (85 C) | at most 0.5 mV | 0.284 | 0.354 | 0.304 | 0.146 mV |
+| noise (estimate from `.noise`) | at most 400 uV rms | 297 | | | 103 uV |
+| power | at most 5 mW | 1.76 mW | | | 3.2 mW |
+| power_low (stretch) | at most 3 mW | 1.76 mW | | | 1.2 mW |
+| array_gain_spread (drawn array alone, 3 sigma) | within 0.5 % | 0.021 to 0.033 % | | | 0.47 % |
 | model_agreement | at most 3 dB | not built | | | |
+| logic_bench, logic_reset | 0 | not built | | | |
+| flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | not built | | | |
 
-The noise estimate adds the read-state output noise integrated to 40 GHz (296 uV), the
-sampled kT/C of both hold capacitors (83 uV) and the share of the reset noise left on the
-follower gates after charge sharing with the cell (27 uV).
+The project's own row `sfdr_skewed_ring` (the `sfdr` row's limit, with the ring outputs
+0, 7, 20 and 13 ps late) gave 66.94, 69.27 and 63.29 dBc at tt, ss_cold and ff_hot. Its goal
+of staying within 1 dB of the unskewed figure is missed at ff_hot by 2.08 dB and stands in
+`signoff/pending`. The `line` bench also prints the gain (0.830, 0.843 and 0.813) and the
+fitted sampling delay after the clock edge (285, 330 and 265 ps). The noise estimate adds
+the read-state output noise integrated to 40 GHz (285 uV), the sampled kT/C of both hold
+capacitors (80 uV) and the share of the reset noise left on the follower gates (28 uV).
+
+Mismatch runs at the typical corner only, as signoff draws its samples there. The offset and
+gain spread contain a systematic part from the drawn array: cell gains against their mean
+are -0.013, -0.061, 0.029 and 0.046 % on average over the 20 samples. The same part sets
+the interleaving spurs (bins 1 and 15) that limit SFDR, which reached 74 to 79 dBc on the
+schematic before the array was drawn.
 
 Rows not met, and every part not built yet, are listed with their reasons in
 `signoff/pending`, which `make test` prints.
@@ -70,20 +85,30 @@ Rows not met, and every part not built yet, are listed with their reasons in
 
 | block | file | content |
 |---|---|---|
-| bootstrap switch | `circuit/bootstrap_switch.spice` | 24 um NMOS switch, 10 x 10 um bootstrap MIM, protected discharge path, 16 devices |
-| hold array | `circuit/hold_array.spice` | eight 1 pF MIMs, cell and global bottom-plate PMOS switches, read NMOS to `vrd` |
+| bootstrap switch | `circuit/bootstrap_switch.spice` | 24 um NMOS switch, 10 x 10 um bootstrap MIM, protected discharge path; its logic runs between `vlow` and `vhold` |
+| hold array | `circuit/hold_array.spice`, drawn by `layout/hold_array.tcl` | eight 1 pF MIMs as 32 units in common centroid with a dummy ring, 40 um cell and 120 um global clamp PMOS, low-threshold read NMOS to `vrd` |
 | read mux | `circuit/read_mux.spice` | transmission gates from each hold node to the follower gates, `gp` to `gn` reset gate |
 | follower | `circuit/follower.spice` | `nfet_01v8_lvt` followers in deep n-well at 160 uA, cascode sinks, 270 fF output MIMs |
-| non-overlap generator | `circuit/nonoverlap.spice` | delay-line gap, cross-coupled track and read gates per cell, reset pump |
-| bias | `circuit/bias.spice` | wide-swing cascode mirrors from `ibias`, `vrd` diode with a PMOS decoupling capacitor |
-| core | `circuit/secdl_core.spice` | the macro: ring bridges, `buf_2` drivers, the six blocks and estimated wire loads |
+| non-overlap generator | `circuit/nonoverlap.spice` | delay-line gap, latched clamp release, cross-coupled track and read gates per cell, reset from fixed taps |
+| bias | `circuit/bias.spice` | wide-swing cascode mirrors from `ibias`, `vrd` diode, `vhold` and `vlow` rails |
+| core | `circuit/secdl_core.spice` | the macro: ring bridges, `buf_2` drivers, the six blocks and estimated wire loads outside the array |
 | ring | `rtl/ring.sv` | four-state one-hot ring, rotating upward from `0001` |
 
 Cell k tracks while `sel[k]` is high and is read while `sel[k+3 mod 4]` is high. At each
-rising clock edge `smpb` rises first (the sampling instant), the tracking cell's own
-bottom-plate switch opens, the read gate of the cell that was read opens, `gp` and `gn` are
-shorted once every read gate is open, and the next cell's read gate closes after the short.
-The cell that was read is clamped (h to vdd) before its input switch closes.
+rising clock edge `smpb` rises first (the sampling instant). The tracking cell's track
+request is latched while `smpb` is high, so its own clamp opens only after `smpb` has
+risen, from the same clock path, and its `trk` falls after the clamp. The read gate of the
+cell that was read opens, `gp` and `gn` are shorted from the tenth to the nineteenth stage
+of the delay line, and the next cell's read gate closes after the short. The cell that was
+read is clamped before its input switch closes.
+
+The hold nodes clamp to `vhold`, which sits within 15 mV of vdd at tt and ss_cold and near
+1.80 V at ff_hot, where vdd equals the 1.98 V stress limit. A PMOS feed into a two-diode
+PMOS stack sets it, so it falls only where thresholds are low. `vlow` sits about 20 mV
+above vss at rest, from a feed into a poly resistor. The switch logic and the `trk` drivers run between
+`vlow` and `vhold`, so no node kicked by an edge passes a rail by more than the limit
+allows. In the core the hold array's `vdd` pin (its wells and global clamp sources) is tied
+to `vhold`. The layout of the array is described in the document Hold array layout, under Floorplan.
 
 ## Benches
 
@@ -91,25 +116,35 @@ The benches are plain ngspice decks in `benches/`. Each feeds the input from a 1
 differential source at 0.9 V common mode, loads each output with four `nfet_01v8` adder
 inputs (W/L = 20), takes the supply from `{vdd}`, holds `rst_n` low for at least two
 periods and discards its first eight output samples. The post scripts use the measurement
-package `secdl_meas`.
+package `secdl_meas`, which reads each output 200 ps before the clock edge.
 
-| bench | stimulus | figures | CPU time per run here | in CI |
-|---|---|---|---|---|
-| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `stress_v`, `power_mw` | 13 min alone at tt with default gmin and abstol; 45 min or more with the present settings | yes, every corner |
-| `noise` | `.noise` in the track, read and reset states | `noise_uv` and its parts | under 1 min | yes, tt |
-| `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin` | 40 to 60 min shared; not timed alone | not yet |
-| `sfdr_skew` | as `sfdr`, ring outputs 7, 20 and 13 ps late | as `sfdr` | as `sfdr` | not yet |
-| `mismatch` | ramp, each cell sampled six times, 169 ns | `offset_mv`, `gain_spread_pct` | 6 to 12 min shared | not yet |
-| `droop` | dc at plus and minus full scale, clock stopped for three periods twice | `droop_mv` | no run has finished | not yet |
+| bench | stimulus | figures | CPU time per run |
+|---|---|---|---|
+| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `sampling_delay_ps`, `stress_v`, `power_mw` | 2.0 to 3.3 min |
+| `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin` | 3 to 7 min |
+| `sfdr_skew` | as `sfdr`, ring outputs 7, 20 and 13 ps late | as `sfdr` | 3.5 to 4.5 min |
+| `mismatch` | two dc levels, each cell's second sample of each counted, 109 ns | `offset_mv`, `gain_spread_pct` | about 2 min |
+| `droop` | dc at plus and minus full scale, clock stopped for three periods twice | `droop_mv` | about 1.5 min |
+| `noise` | `.noise` in the track, read and reset states | `noise_uv` and its parts | under 10 s |
+| `array` | the extracted hold array alone, two levels per cell | `gain_spread_pct` | under 10 s |
+
+CPU times were read with `time` on single `signoff sim` runs and from the whole run; they
+vary with the corner. A whole `signoff run` of both configurations took 19 minutes and 122
+CPU minutes on this 8-core machine, including the 20 mismatch samples and both planted
+faults; a 2-core machine needs about an hour.
 
 `stress_v` is the largest gate-source or gate-drain voltage of every device in the eight
 bootstrap switches and every device on x and h, from reset release on. The `line` deck
 starts with hold nodes set apart by `.ic`, as after a long reset, to show that the reset
-state clamps them.
+state clamps them. An output sample counts as out of order when it lies more than 30 mV
+from the fitted line through the input three periods earlier, or nearer the place of the
+input one period earlier or later, which is where a slipped or swapped cell puts it. The
+input is taken at the fitted sampling delay after each clock edge (0 to 1 ns).
 
-An output sample counts as out of order when it lies more than 30 mV from the fitted line
-through the input three periods earlier, or nearer the place of the input one period
-earlier or later, which is where a slipped or swapped cell puts it.
+Two faults are planted in copies of the project by `signoff run`: two cells' read gates
+crossed in the non-overlap generator (`tests/faults/crossed_read.patch`, caught by
+`function_typ`), and one capacitor unit of the drawn array moved to another cell
+(`tests/faults/moved_unit.patch`, caught by LVS).
 
 ## Use
 
@@ -120,21 +155,23 @@ make typ     # the whole line at typical with a ramp and a sine, delayed samples
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make typ` runs `signoff sim` on the `line` deck at tt and prints its samples. With the
-present solver settings that run stops at 236 ns with "timestep too small", so the table
-ends there; the failure is described in `doc/failures.rst`.
+| target | what it does |
+|---|---|
+| `make build` | compiles the ring for ngspice's `d_cosim` with `ngspice vlnggen` (Verilator) |
+| `make gds` | draws the hold array with Magic into `build/layout/hold_array.gds` |
+| `make layout` | draws the array, runs `signoff run signoff/hold_array.toml` (DRC, LVS, extraction, the array bench, the layout fault), then the `line` and `sfdr` benches at tt on the extracted array |
+| `make picture` | writes `doc/hold_array_layout.png` from the GDS (committed, generated by `layout/picture.py`) |
+| `make tolerance` | reruns `sfdr` at tt with ten times tighter `reltol` and prints both figures |
+| `make crossed` | runs `line` and `sfdr` at the crossed corners of `benches/corners/crossed.toml`, outside CI |
 
-`make build` compiles the ring for ngspice's `d_cosim` with `ngspice vlnggen` (Verilator).
-The project needs ngspice 45 with XSPICE and Verilator, the sky130A PDK under `$PDK_ROOT`,
-Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off tool. The
-last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While
-rows or parts stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs ngspice 45 with XSPICE, Verilator, Magic and netgen, KLayout's Python
+module, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`,
+the project's sign-off tool. The last line of `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending` the verdict of
+the whole line is SIGNOFF OPEN.
 
 ## CI
 
 `.ci/run` installs what it uses (make, g++ and perl from Debian, numpy and pytest from
-PyPI), checks that ngspice, Verilator and `signoff` are present, and calls `make test`. With
-the present solver settings each `line` run takes 45 CPU minutes or more, so on this 8-core
-machine a CI run is expected to take about an hour; no CI run of this configuration had
-finished when this was written. The measurement package uses numpy only so far, so scipy is
-not installed.
+PyPI), checks that ngspice, Verilator, Magic and `signoff` are present, and calls
+`make test`. The measurement package uses numpy only, so scipy is not installed.
