@@ -36,9 +36,10 @@ tolerance: build gds
 	$(SIGNOFF) sim signoff/secdl.toml sfdr --corner tt
 	$(PYTHON) benches/tolerance.py
 
+# a crossed corner that misses a row is a finding, so both benches run whatever the first gives
 crossed: build gds
-	$(SIGNOFF) sim benches/corners/crossed.toml line
-	$(SIGNOFF) sim benches/corners/crossed.toml sfdr --at vin_pp=0.4
+	-$(SIGNOFF) sim benches/corners/crossed.toml line
+	-$(SIGNOFF) sim benches/corners/crossed.toml sfdr --at vin_pp=0.4
 
 typ: build gds
 	$(SIGNOFF) sim signoff/secdl.toml line --corner tt

@@ -178,8 +178,10 @@ says otherwise.
   ``line`` at ss_cold on the schematic, a full-scale step was read out by every cell within
   0.79 mV.
 - R5: ``delay`` gave 3 periods at every corner.
-- R6 and L5: the tolerance rerun of ``sfdr`` at tt is made by ``make tolerance``; its
-  figures are in the failure notes.
+- R6 and L5: ``make tolerance`` reran ``sfdr`` at tt with ``reltol=1e-4`` against the
+  ``reltol=1e-3`` runs of ``signoff sim``: 67.89 against 67.84 dBc at 0.4 Vpp and 67.92
+  against 68.15 dBc at 0.6 Vpp, so the figure moves by 0.05 and 0.23 dB, within the 0.5 dB
+  that the plan allows. A run at the tight tolerance took about 15 CPU minutes.
 - R7: the whole run took 122 CPU minutes (19 minutes on 8 cores) with every bench, 20
   mismatch samples and both planted faults.
 - R8: ``droop`` gave 0.284, 0.354 and 0.304 mV at 85 C. The gap from the clock edge to the

@@ -238,12 +238,37 @@ the tracking cell into the held ones, so at tt with 20 samples ``gain_spread_pct
 at -0.117 or 0.113 %, the worst cell flipping between cells 0 and 3. Only samples with three
 like samples on each side are now counted, and the spread is 0.027 %.
 
+Skew sensitivity returned with the drawn array
+----------------------------------------------
+
+On the schematic with the latched clamp release the skewed ring cost 0.12 dB of SFDR at
+ff_hot. With the extracted array the whole ``signoff run`` gave 63.29 dBc skewed against
+65.37 dBc at ff_hot (0.90 dB at tt, none at ss_cold), and the limiting spur moved to bin 1,
+an interleaving spur. The first suspect was the phase buses above and below the array,
+where neighbouring ``bpb`` and ``rd`` lines share 12.6 fF and ``bpb0`` shares 12.5 fF with
+``smpb``. A trial layout with a shield between every pair of bus lines removed every such
+coupling above 1 fF, but ``signoff sim`` runs at ff_hot gave 65.76 and 63.75 dBc, the same
+2.0 dB, so the trial was not kept. The cause is not found yet, and the goal stands in
+``signoff/pending``.
+
+Switch stress at the supply's top when cold
+-------------------------------------------
+
+``vhold`` falls below vdd only where thresholds are low, so at 1.98 V with cold or slow
+devices it sits at vdd. ``make crossed`` ran ``line`` at corners that the specification's
+ranges allow but the locked corners do not hold. ``stress_v`` was 2.105 V for the ss
+process at 1.98 V and -40 C, and 2.128 V for the ff process at 1.98 V and -40 C, where a
+hold node kicked above ``vhold`` meets a gate at 0 V. Every other crossed corner met the
+limit, and every one gave lag 3 and no order error. No fix has been tried yet. A rail that
+follows the supply rather than the thresholds (for example vdd less a fixed drop above
+about 1.8 V) is the likely repair.
+
 Warnings in the run logs
 ------------------------
 
-Two warnings remain in the logs of the whole-line runs and are understood. "redefinition
+One warning remains in the logs of the whole-line runs and is understood. "redefinition
 of .subckt sky130_fd_sc_hd__buf_2, ignored" comes from the kit's cell library, which the
 configuration includes for the ring's drivers and which signoff also supplies, so the two
-copies are identical. "Dynamic gmin stepping failed" appears in the operating point of the
-``sfdr`` and ``sfdr_skew`` runs at tt, after which true gmin stepping converges and the
-transient starts from that point; it names no device.
+copies are identical. Before the ``vhold`` rail, the operating point of the ``sfdr`` and
+``sfdr_skew`` runs at tt also logged "Dynamic gmin stepping failed", after which true gmin
+stepping converged; it named no device, and it does not appear in the present runs.
