@@ -248,8 +248,15 @@ an interleaving spur. The first suspect was the phase buses above and below the 
 where neighbouring ``bpb`` and ``rd`` lines share 12.6 fF and ``bpb0`` shares 12.5 fF with
 ``smpb``. A trial layout with a shield between every pair of bus lines removed every such
 coupling above 1 fF, but ``signoff sim`` runs at ff_hot gave 65.76 and 63.75 dBc, the same
-2.0 dB, so the trial was not kept. The cause is not found yet, and the goal stands in
-``signoff/pending``.
+2.0 dB, so the trial was not kept. The same two benches with ``--schematic`` (the array's
+devices without its wiring) gave 77.58 and 77.75 dBc at ff_hot, so the drawn array is the
+cause. A sine fit per cell shows the array's systematic gain differences of up to 0.1 %
+and timing differences of 0.5 ps, and the skew changing one cell's gain by 0.04 %. The
+extraction gives each hold node about 1.5 fF to the sampling node of the cell before it and
+0.7 fF to the others, except cell 0, whose hold node sees 0.7 fF from cell 3. A held charge
+therefore picks up part of the neighbouring cell's sample, and not equally in every cell.
+A layout whose stubs and tracks give every cell the same cross-coupling has not been
+drawn yet, and the goal stands in ``signoff/pending``.
 
 Switch stress at the supply's top when cold
 -------------------------------------------
@@ -257,11 +264,15 @@ Switch stress at the supply's top when cold
 ``vhold`` falls below vdd only where thresholds are low, so at 1.98 V with cold or slow
 devices it sits at vdd. ``make crossed`` ran ``line`` at corners that the specification's
 ranges allow but the locked corners do not hold. ``stress_v`` was 2.105 V for the ss
-process at 1.98 V and -40 C, and 2.128 V for the ff process at 1.98 V and -40 C, where a
-hold node kicked above ``vhold`` meets a gate at 0 V. Every other crossed corner met the
-limit, and every one gave lag 3 and no order error. No fix has been tried yet. A rail that
-follows the supply rather than the thresholds (for example vdd less a fixed drop above
-about 1.8 V) is the likely repair.
+process at 1.98 V and -40 C, and 2.128 V for the ff process at 1.98 V and -40 C. Every other
+crossed corner met the limit, and every one gave lag 3 and no order error. In a copy of the
+ss deck that wrote every probed node, the worst pairs were the read-mux NMOS gates at 0 V
+against ``gp`` and ``gn`` at 2.100 V, about 0.6 ns after a clock edge, and against held h
+nodes at 2.099 V. The read level of h and g is ``vrd`` plus ``vhold`` less the input, and
+both ``vrd`` (slow devices) and ``vhold`` (vdd) are at their highest there. No fix has been
+tried yet. The likely repair is a ``vhold`` that stays near 1.8 V above that supply
+whatever the thresholds, which needs a reference and a regulating loop, with its own
+stability and start-up checks.
 
 Warnings in the run logs
 ------------------------

@@ -24,6 +24,12 @@ Row one holds ``p0 n1 p2 n3 p1 n0 p3 n2 p2 n3 p0 n1 p3 n2 p1 n0`` from left to r
 n units mirror the p units about the array's centre line, and row two repeats row one with
 the sides exchanged. Every capacitor therefore has two units in each row, its centroid on
 the array's centre, and every active unit has an active or dummy unit on all four sides.
+The cells do not have the same neighbours, though. In row one only cell 0 meets the dummy
+ring, only cell 2 meets itself (at the centre), and cells 1 and 3 meet each other where
+cells 0 and 2 never do. The extraction gives
+each hold node about 1.5 fF to the sampling node of the cell before it in track order but
+only 0.7 fF from cell 3 to cell 0. These differences leave systematic cell gain differences
+of up to 0.1 % in the line (see Effect on the line).
 
 The channel carries one metal2 track for each x and each h node, each between two vss
 shields. Every track spans the whole channel, so every node has the same length of track
