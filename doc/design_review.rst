@@ -182,8 +182,8 @@ says otherwise.
   ``reltol=1e-3`` runs of ``signoff sim``: 67.89 against 67.84 dBc at 0.4 Vpp and 67.92
   against 68.15 dBc at 0.6 Vpp, so the figure moves by 0.05 and 0.23 dB, within the 0.5 dB
   that the plan allows. A run at the tight tolerance took about 15 CPU minutes.
-- R7: the whole run took 122 CPU minutes (19 minutes on 8 cores) with every bench, 20
-  mismatch samples and both planted faults.
+- R7: a clean-clone run of ``.ci/run`` took 121 CPU minutes (24 minutes on 8 cores, part
+  of it shared) with every bench, 20 mismatch samples and both planted faults.
 - R8: ``droop`` gave 0.284, 0.354 and 0.304 mV at 85 C. The gap from the clock edge to the
   new read was not measured on the present generator.
 - L1 and L2: ``sfdr`` gave 67.84, 69.24 and 65.37 dBc at 0.4 Vpp, limited by interleaving

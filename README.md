@@ -151,10 +151,11 @@ package `secdl_meas`, which reads each output 200 ps before the clock edge.
 | `noise` | `.noise` in the track, read and reset states | `noise_uv` and its parts | under 10 s |
 | `array` | the extracted hold array alone, two levels per cell | `gain_spread_pct` | under 10 s |
 
-CPU times were read with `time` on single `signoff sim` runs and from the whole run; they
-vary with the corner. A whole `signoff run` of both configurations took 19 minutes and 122
-CPU minutes on this 8-core machine, including the 20 mismatch samples and both planted
-faults; a 2-core machine needs about an hour.
+CPU times were read with `time` on single `signoff sim` runs; they vary with the corner.
+A clean-clone run of `.ci/run` (pytest and `signoff run` on both configurations, with the
+20 mismatch samples and both planted faults) took 24 minutes and 121 CPU minutes on this
+8-core machine, part of it shared with other simulations. A 2-core machine needs about an
+hour.
 
 `stress_v` is the largest gate-source or gate-drain voltage of every device in the eight
 bootstrap switches and every device on x and h, from reset release on. The `line` deck
@@ -197,4 +198,6 @@ the whole line is SIGNOFF OPEN.
 
 `.ci/run` installs what it uses (make, g++ and perl from Debian, numpy and pytest from
 PyPI), checks that ngspice, Verilator, Magic and `signoff` are present, and calls
-`make test`. The measurement package uses numpy only, so scipy is not installed.
+`make test`. The measurement package uses numpy only, so scipy is not installed. Its last
+clean-clone run ended with SIGNOFF PASS for the hold array and SIGNOFF OPEN for the line,
+whose open items are the ones in `signoff/pending`.
