@@ -253,10 +253,13 @@ devices without its wiring) gave 77.58 and 77.75 dBc at ff_hot, so the drawn arr
 cause. A sine fit per cell shows the array's systematic gain differences of up to 0.1 %
 and timing differences of 0.5 ps, and the skew changing one cell's gain by 0.04 %. The
 extraction gives each hold node about 1.5 fF to the sampling node of the cell before it and
-0.7 fF to the others, except cell 0, whose hold node sees 0.7 fF from cell 3. A held charge
-therefore picks up part of the neighbouring cell's sample, and not equally in every cell.
-A layout whose stubs and tracks give every cell the same cross-coupling has not been
-drawn yet, and the goal stands in ``signoff/pending``.
+0.7 fF to the others, except cell 0, whose hold node sees 0.7 fF from cell 3. This comes
+from the vertical metal3 lines that join each clamp and read switch to the channel, which
+alternate h and x at 3 um. A second trial put a vss shield between every two of those
+lines, which made every cross-coupling 0.62 to 0.66 fF, but ``signoff sim`` at ff_hot then
+gave 63.64 dBc unskewed and 61.92 dBc skewed, with the same pattern of cell gains (the cell
+that samples second 0.1 % high), so that trial was not kept either. The cause of the cell
+gain pattern is not found, and the goal stands in ``signoff/pending``.
 
 Switch stress at the supply's top when cold
 -------------------------------------------

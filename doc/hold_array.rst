@@ -26,10 +26,11 @@ the sides exchanged. Every capacitor therefore has two units in each row, its ce
 the array's centre, and every active unit has an active or dummy unit on all four sides.
 The cells do not have the same neighbours, though. In row one only cell 0 meets the dummy
 ring, only cell 2 meets itself (at the centre), and cells 1 and 3 meet each other where
-cells 0 and 2 never do. The extraction gives
-each hold node about 1.5 fF to the sampling node of the cell before it in track order but
-only 0.7 fF from cell 3 to cell 0. These differences leave systematic cell gain differences
-of up to 0.1 % in the line (see Effect on the line).
+cells 0 and 2 never do. The extraction also gives each hold node about 1.5 fF to the
+sampling node of the previous cell, through the vertical lines that join the switches to
+the channel, but only 0.7 fF from cell 3 to cell 0. The line shows systematic cell gain
+differences of up to 0.1 % (see Effect on the line); shielding those vertical lines
+equalized the coupling without removing them, so their cause is still open.
 
 The channel carries one metal2 track for each x and each h node, each between two vss
 shields. Every track spans the whole channel, so every node has the same length of track
