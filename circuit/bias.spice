@@ -42,7 +42,7 @@ xmh2 hs vss vss hs sky130_fd_pr__pfet_01v8 w=768 l=0.5 nf=32 ad=111.36 as=118.32
 * vhold decoupling, nmos in inversion, 9.4 pF
 xmch vss vhold vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
 
-* switch logic ground, 30 to 80 mV from the 100 uA feed and the discharge of smpb, trk and the switch gates
+* switch logic ground, about 20 mV at rest from the 100 uA feed, more while smpb, trk and the switch gates discharge
 xmpl vlow pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 xrlow vlow vss sky130_fd_pr__res_generic_po w=4 l=16
 

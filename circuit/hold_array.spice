@@ -37,7 +37,7 @@ xcn3c hn3 xn3 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcn3d hn3 xn3 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * cell bottom-plate switches, 80 ohm at tt, 105 at ss_cold
-* h must settle to vdd within the late track start at ss_cold, or the previous sample stays
+* h must settle to the clamp rail within the late track start at ss_cold, or the previous sample stays
 xbp0 hp0 bpb0 sp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xbp1 hp1 bpb1 sp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xbp2 hp2 bpb2 sp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
