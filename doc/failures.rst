@@ -261,6 +261,37 @@ gave 63.64 dBc unskewed and 61.92 dBc skewed, with the same pattern of cell gain
 that samples second 0.1 % high), so that trial was not kept either. The cause of the cell
 gain pattern is not found, and the goal stands in ``signoff/pending``.
 
+Array cells met different neighbours
+------------------------------------
+
+In the first drawn array the cells had the same centroid but not the same neighbours. Units
+of cells 0 and 1, and of cells 2 and 3, stood side by side four times on each side, cells 1
+and 2 and cells 3 and 0 twice, and cells 0 and 2 never, so their h nodes shared 1.8, 1.2
+and 0.6 fF and their x nodes 2.7, 2.0 and 1.3 fF. To find out how much of the SFDR loss
+this explained, copies of the ff_hot ``sfdr`` deck at 0.4 Vpp were run with the extracted
+capacitances rewritten. Unchanged they gave 65.61 dBc (bin 1). With every capacitance
+between nodes of different cells moved to vss they gave 70.44 dBc (bin 1), and with every
+capacitance replaced by its mean over the four cells 72.65 dBc (bin 17). The same mean
+array gave 68.56 dBc with the skewed ring.
+
+The array was redrawn (``layout/hold_array.tcl`` and the document Hold array layout, under
+Floorplan). A first redraw turned row two through 180 degrees with the cell indices moved
+by two, but kept its units in the same columns as before, so each column paired the p side
+of one cell with the n side of another. The stubs of the two units of a column run side by
+side through the channel and share 3.9 fF, so cells 0 and 2 saw that load between their own
+sides and cells 1 and 3 between different cells, and the ``array`` bench gave a spread of
+-0.18 %. Every column now holds the two sides of one cell. Vss shields in every column gap,
+an extra vss track outside each channel edge, shields between the switch lines in the
+channel and shield buses beside every ``bpb`` and ``rd`` line followed, each checked in the
+extraction. The ``array`` bench then gave -0.012 % at tt, and ``signoff sim`` at ff_hot and
+0.4 Vpp gave 66.97 dBc and 64.06 dBc with the skewed ring (67.83 and 65.60 dBc before the
+shield buses).
+
+A sine fit per cell of that run shows gains of +0.080, +0.039, -0.056 and -0.063 % in the
+order the cells are read and timing within 0.13 ps. The same deck with every capacitance
+of the new array replaced by its mean over the four cells gave 69.34 dBc and the same
+pattern at nine tenths of the size, so the drawn array is no longer its main source.
+
 Switch stress at the supply's top when cold
 -------------------------------------------
 

@@ -16,47 +16,70 @@ Floorplan
 ---------
 
 Each 1 pF capacitor is four ``sky130_fd_pr__cap_mim_m3_1`` units of 11 um by 11 um
-(1.001 pF with the model's perimeter term). The 32 active units sit in two rows of 16 on
-either side of a horizontal wiring channel, with a ring of dummy units around them. Every
-dummy has both plates tied, to vdd above the channel and to vss below it.
+(1.001 pF with the model's perimeter term). The 32 active units sit in two rows of 17
+columns on either side of a horizontal wiring channel, with a dummy unit in the centre
+column of each row and a ring of dummy units around them. The dummies above the channel
+are tied to vdd and the others to vss, with both plates on the same net.
 
-Row one holds ``p0 n1 p2 n3 p1 n0 p3 n2 p2 n3 p0 n1 p3 n2 p1 n0`` from left to right. The
-n units mirror the p units about the array's centre line, and row two repeats row one with
-the sides exchanged. Every capacitor therefore has two units in each row, its centroid on
-the array's centre, and every active unit has an active or dummy unit on all four sides.
-The cells do not have the same neighbours, though. In row one only cell 0 meets the dummy
-ring, only cell 2 meets itself (at the centre), and cells 1 and 3 meet each other where
-cells 0 and 2 never do. The extraction also gives each hold node about 1.5 fF to the
-sampling node of the previous cell, through the vertical lines that join the switches to
-the channel, but only 0.7 fF from cell 3 to cell 0. The line shows systematic cell gain
-differences of up to 0.1 % (see Effect on the line); shielding those vertical lines
-equalized the coupling without removing them, so their cause is still open.
+=======  =======================================================
+row      columns, left to right (``d`` is the centre dummy)
+=======  =======================================================
+one      ``p0 n2 p1 n3 p2 n0 p3 n1 d p3 n1 p2 n0 p1 n3 p0 n2``
+two      ``n0 p2 n1 p3 n2 p0 n3 p1 d n3 p1 n2 p0 n1 p3 n0 p2``
+=======  =======================================================
+
+Row two is row one turned through 180 degrees with every cell index moved by two. The
+arrangement has these properties, which ``tests/test_array_rows.py`` checks on the script's
+tables:
+
+* every capacitor has two units in each row and its centroid on the array's centre;
+* every column holds the p and n sides of one cell, so the stubs that run side by side
+  through the channel belong to the same cell;
+* every capacitor has exactly one unit beside a dummy (a row end or the centre dummy);
+* a unit lies beside units of the other side only, and never beside its own cell;
+* every cell has eight side-by-side neighbours from the cell two on and six from the next
+  and the previous cell together, split two and four for cells 0 and 2 and four and two for
+  cells 1 and 3.
+
+A vss shield of metal3 (0.4 um wide) and metal4 (1 um) runs down every gap between
+columns, from the dummy rows to the channel edge, so no two units couple through their
+plate edges. The 2.8 um gap keeps the metal3 shield 1.4 um from each capm edge, where
+rule capm.11 asks for 1.34 um.
 
 The channel carries one metal2 track for each x and each h node, each between two vss
-shields. Every track spans the whole channel, so every node has the same length of track
-and couples only to the shields. A unit drops its x stub (metal3) and its h stub (metal4)
-across the whole band of its kind and connects to its own track with one via, so every stub
-of a kind has the same length whichever track it lands on.
+shields, with one more vss track outside each edge shield so that the edge tracks see the
+same surroundings as the inner ones. Every track spans the whole channel, so every node has
+the same length of track. A unit drops its x stub (metal3) and its h stub (metal4) across
+the whole band of its kind and connects to its own track with one via, so every stub of a
+kind has the same length and crosses every other track of its band once.
 
 The p-side switches are placed to the left of the array and the n-side switches mirrored to
 the right. Above the channel are the global clamp and the four cell clamps (PMOS, in their
 own n-well rings tied to vdd), and below it the four read switches (low-threshold NMOS, in
-substrate rings tied to vss). The gates and supplies run on metal2 buses above and below the array, which
-reach both sides.
+substrate rings tied to vss). Where the vertical lines from the switches to the tracks
+cross the channel, a vss shield runs between every two of them. The gates and supplies run
+on metal2 buses above and below the array, which reach both sides. Each cell's ``bpb`` and
+``rd`` bus lies between two vss shield buses, and every gate riser runs past the outermost
+bus, so the four phase lines of a kind carry the same load.
+
+The extraction of ``signoff run signoff/hold_array.toml`` gives these wiring loads.
 
 =================  ============================  ==================================
 node               extracted wiring capacitance  largest part
 =================  ============================  ==================================
-h (each of eight)  129.1 to 129.4 fF             59.4 to 60.7 fF to the vss shields
-x (each of eight)  140.4 to 140.6 fF             71.7 to 72.5 fF to vss
-sp, sn             69.7 fF                       30.5 fF to vdd
+h (each of eight)  138.2 to 138.4 fF             73.4 to 73.7 fF to vss
+x (each of eight)  150.6 to 150.8 fF             87.3 to 87.5 fF to vss
+sp, sn             70.3 fF                       30.5 fF to vdd
+bpb (each)         58.3 to 58.5 fF               45.9 to 46.7 fF to vss
+rd (each)          54.9 to 55.4 fF               49.2 to 50.1 fF to vss
 =================  ============================  ==================================
 
-These are from the Magic extraction of ``signoff run signoff/hold_array.toml``. Each h node
-also shows 44.4 fF to its own x node. Most of it is Magic's metal4 to metal3 overlap
-capacitance counted straight through the capm plate, which in silicon shields the two, so
-the extracted netlist overstates each capacitor by about 4 % and the cell gain by about
-0.5 %, equally in every cell. No two h nodes of different cells share more than 1.9 fF.
+Each h node also shows 43.6 fF to its own x node. Most of it is Magic's metal4 to metal3
+overlap capacitance counted straight through the capm plate, which in silicon shields the
+two, so the extracted netlist overstates each capacitor by about 4 % and the cell gain by
+about 0.5 %, equally in every cell. No two nodes of different cells share more than
+1.4 fF (x to x, where the stubs cross the tracks), and the pairs of a kind (x to x, h to h,
+h to x) differ by at most 0.25 fF.
 
 Array bench
 -----------
@@ -79,9 +102,9 @@ difference of up to 0.1 % that is set by the stimulus and not by the array.
 =======  =======  ===============  =====================================
 corner   gain     gain_spread_pct  3 sigma bound, 20 mismatch samples
 =======  =======  ===============  =====================================
-tt       -0.8558  0.0273 %         0.021 to 0.033 %
-ss_cold  -0.8700  0.0246 %         0.019 to 0.030 %
-ff_hot   -0.8398  0.0310 %         0.024 to 0.037 %
+tt       -0.8483  -0.0116 %        -0.017 to -0.005 %
+ss_cold  -0.8631  -0.0105 %        -0.016 to -0.005 %
+ff_hot   -0.8316  -0.0122 %        -0.018 to -0.005 %
 =======  =======  ===============  =====================================
 
 Every figure is from the extracted layout. The gain and the spread without mismatch come
@@ -91,9 +114,10 @@ the mean plus and minus three sigma of 20 fixed-seed mismatch samples, from
 corners, because ``signoff run`` draws mismatch samples at tt only. A run of the deck takes
 6 to 8 CPU seconds.
 
-The spread is systematic (cell 0 reads about 0.03 % more than the mean at every corner),
-and mismatch moves it by about 0.002 % (one sigma), because the gain depends on the capacitor only
-through its ratio to the hold-node parasitic and the follower gate.
+The spread is systematic (cell 0 reads about 0.012 % less than the mean at every corner,
+because its h nodes carry about 0.3 fF more to vss), and mismatch moves it by about
+0.002 % (one sigma), because the gain depends on the capacitor only through its ratio to
+the hold-node parasitic and the follower gate.
 
 Effect on the line
 ------------------

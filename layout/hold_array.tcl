@@ -10,30 +10,41 @@ set read_device nfet_01v8_lvt
 # unit capacitor and array pitch
 set unit_side 11.0
 set plate_margin 0.2
-set unit_gap 2.0
+# the gap leaves room for a vss shield 1.4 um from each capm edge (capm.11 asks 1.34)
+set unit_gap 2.8
+set shield_width 0.4
 set plate [expr {$unit_side + 2 * $plate_margin}]
 set pitch [expr {$plate + $unit_gap}]
-set columns 16
+set columns 17
 
 # channel between the two active rows, every track between two vss shields
+# a vss track outside each edge shield gives the edge tracks the surroundings of the inner ones
 set margin 2.0
 set track_width 0.5
 set track_pitch 0.9
-set slots 33
+set slots 37
+set edge_tracks {1 35}
+set band_gap 18
 proc slot_y {s} {
     global margin track_width track_pitch
     return [expr {$margin + $track_width / 2 + $s * $track_pitch}]
 }
-set h_band_bottom [expr {[slot_y 1] - $track_width / 2}]
-set h_band_top [expr {[slot_y 15] + $track_width / 2}]
-set x_band_bottom [expr {[slot_y 17] - $track_width / 2}]
-set x_band_top [expr {[slot_y 31] + $track_width / 2}]
+set h_band_bottom [expr {[slot_y 3] - $track_width / 2}]
+set h_band_top [expr {[slot_y 17] + $track_width / 2}]
+set x_band_bottom [expr {[slot_y 19] - $track_width / 2}]
+set x_band_top [expr {[slot_y 33] + $track_width / 2}]
 set channel [expr {[slot_y [expr {$slots - 1}]] + $track_width / 2 + $margin}]
 
 # the p side of every cell on the left, the n side mirrored on the right
 set center_x [expr {($columns - 1) * $pitch / 2.0}]
 set track_order {p0 n0 p1 n1 p2 n2 p3 n3}
-set row_one {p0 n1 p2 n3 p1 n0 p3 n2 p2 n3 p0 n1 p3 n2 p1 n0}
+
+# Row two is row one turned through 180 degrees with every cell index moved by two, so every
+# capacitor has its centroid on the array's centre and every column holds the two sides of one
+# cell, whose stubs run side by side through the channel. Each row is split by a dummy unit and
+# every capacitor has exactly one unit beside a dummy.
+set row_one {p0 n2 p1 n3 p2 n0 p3 n1 d p3 n1 p2 n0 p1 n3 p0 n2}
+set row_two {n0 p2 n1 p3 n2 p0 n3 p1 d n3 p1 n2 p0 n1 p3 n0 p2}
 
 set out [lindex $argv end]
 if {![string match *.gds $out]} {set out build/layout/hold_array.gds}
@@ -64,16 +75,12 @@ proc mirror {side x} {
 
 proc h_track {net} {
     global track_order
-    return [slot_y [expr {2 * [lsearch $track_order $net] + 1}]]
+    return [slot_y [expr {2 * [lsearch $track_order $net] + 3}]]
 }
 
 proc x_track {net} {
     global track_order
-    return [slot_y [expr {2 * [lsearch $track_order $net] + 17}]]
-}
-
-proc other_side {net} {
-    return [string map {p n n p} [string index $net 0]][string index $net 1]
+    return [slot_y [expr {2 * [lsearch $track_order $net] + 19}]]
 }
 
 # unit capacitor, its bottom plate widened by grow where a dummy is tied
@@ -139,10 +146,26 @@ set y_two [expr {-$plate}]
 set y_top [expr {$channel + $pitch}]
 set y_bottom [expr {-$plate - $pitch}]
 
+set grow 1.6
 for {set j 0} {$j < $columns} {incr j} {
     set cx [column_x $j]
     set net [lindex $row_one $j]
-    set below [other_side $net]
+    set below [lindex $row_two $j]
+
+    # centre dummies, both plates to the vss shield at the channel edge
+    if {$net eq "d"} {
+        unit $cx $y_one [list 0 $grow 0 0]
+        rect via3 [expr {$cx - 4.0}] [expr {$y_one - 1.2}] [expr {$cx + 4.0}] [expr {$y_one - 0.4}]
+        rect m4 [expr {$cx - 4.0}] [expr {$y_one - 1.2}] [expr {$cx + 4.0}] [expr {$y_one + 0.5}]
+        rect m3 [expr {$cx - 0.5}] [expr {[slot_y [expr {$slots - 1}]] - 0.25}] [expr {$cx + 0.5}] $y_one
+        cut via2 $cx [slot_y [expr {$slots - 1}]]
+        unit $cx $y_two [list 0 0 0 $grow]
+        rect via3 [expr {$cx - 4.0}] 0.4 [expr {$cx + 4.0}] 1.2
+        rect m4 [expr {$cx - 4.0}] -0.5 [expr {$cx + 4.0}] 1.2
+        rect m3 [expr {$cx - 0.5}] 0 [expr {$cx + 0.5}] [expr {[slot_y 0] + 0.25}]
+        cut via2 $cx [slot_y 0]
+        continue
+    }
 
     unit $cx $y_one
     rect m3 [expr {$cx - 4.5}] $x_band_bottom [expr {$cx - 3.5}] [expr {$y_one + 0.5}]
@@ -157,8 +180,24 @@ for {set j 0} {$j < $columns} {incr j} {
     cut {m3 via2 via3} [expr {$cx + 4.0}] [h_track $below] 0.8 0.8
 }
 
+# vss shields in every column gap, metal3 and metal4, from the dummy rows to the channel edge
+for {set j -1} {$j < $columns} {incr j} {
+    set gx [expr {[column_x $j] + $pitch / 2}]
+    set w3 [expr {$shield_width / 2}]
+    rect m3 [expr {$gx - $w3}] [expr {[slot_y [expr {$slots - 1}]] - 0.25}] [expr {$gx + $w3}] [expr {$y_top + $plate - 0.5}]
+    rect m4 [expr {$gx - 0.5}] [expr {$y_one - 0.5}] [expr {$gx + 0.5}] [expr {$y_top + $plate - 0.5}]
+    cut via2 $gx [slot_y [expr {$slots - 1}]]
+    cut m3 $gx [slot_y [expr {$slots - 1}]] 0.8 0.8
+    rect m3 [expr {$gx - $w3}] [expr {$y_bottom + 0.5}] [expr {$gx + $w3}] [expr {[slot_y 0] + 0.25}]
+    rect m4 [expr {$gx - 0.5}] [expr {$y_bottom + 0.5}] [expr {$gx + 0.5}] 0.5
+    cut via2 $gx [slot_y 0]
+    cut m3 $gx [slot_y 0] 0.8 0.8
+    foreach yc [list [expr {$y_one + $plate / 2}] [expr {$y_top + $plate / 2}] [expr {$y_two + $plate / 2}] [expr {$y_bottom + $plate / 2}]] {
+        rect via3 [expr {$gx - 0.17}] [expr {$yc - 2.0}] [expr {$gx + 0.17}] [expr {$yc + 2.0}]
+    }
+}
+
 # dummy ring, both plates tied to vdd above and to vss below
-set grow 1.6
 set left [column_x -1]
 set right [column_x $columns]
 for {set j -1} {$j <= $columns} {incr j} {
@@ -200,8 +239,9 @@ set bus_left [expr {$global_origin - 1.0}]
 set track_left [expr {$first_clamp - 1.5}]
 
 # buses
-set top_buses {vdd smpb bpb0 bpb1 bpb2 bpb3}
-set bottom_buses {vss vrd rd0 rd1 rd2 rd3}
+# a vss shield on either side of every cell's phase bus, so each phase line has the same load
+set top_buses {vdd smpb shield_t0 bpb0 shield_t1 bpb1 shield_t2 bpb2 shield_t3 bpb3 shield_t4}
+set bottom_buses {vss vrd shield_b0 rd0 shield_b1 rd1 shield_b2 rd2 shield_b3 rd3 shield_b4}
 proc bus_y {name} {
     global top_buses bottom_buses bus_top bus_bottom
     set i [lsearch $top_buses $name]
@@ -221,7 +261,8 @@ foreach net $track_order {
     }
 }
 set shield_left [expr {$track_left - 3.0}]
-for {set s 0} {$s < $slots} {incr s 2} {
+foreach s [concat [lsearch -all [lrepeat $slots x] x] ] {
+    if {$s % 2 && [lsearch $edge_tracks $s] < 0} continue
     set y [slot_y $s]
     rect m2 $shield_left [expr {$y - $track_width / 2}] [mirror n $shield_left] [expr {$y + $track_width / 2}]
     foreach side {p n} {
@@ -230,8 +271,10 @@ for {set s 0} {$s < $slots} {incr s 2} {
 }
 foreach side {p n} {
     set x [mirror $side [expr {$shield_left + 0.5}]]
-    rect m3 [expr {$x - 0.5}] [expr {[bus_y vss] - 0.5}] [expr {$x + 0.5}] [expr {[slot_y [expr {$slots - 1}]] + 0.25}]
-    cut via2 $x [bus_y vss]
+    rect m3 [expr {$x - 0.5}] [expr {[bus_y shield_b4] - 0.5}] [expr {$x + 0.5}] [expr {[bus_y shield_t4] + 0.5}]
+    foreach name [concat vss [lsearch -all -inline [concat $top_buses $bottom_buses] shield_*]] {
+        cut via2 $x [bus_y $name]
+    }
 }
 
 # dummy ring to its supply
@@ -274,7 +317,8 @@ foreach side {p n} {
         rect m3 [expr {$center - 0.5}] $h_band_bottom [expr {$center + 0.5}] [expr {$oy + $p_high + 0.5}]
         cut via2 $center [h_track $side$k]
         lassign [gate_frame $ox $oy $clamp_fingers $p_diff_top 0.205] gx gy
-        rect m1 $gx [expr {$gy - 0.23}] [expr {$gx + 0.32}] [expr {[bus_y bpb$k] + 0.5}]
+        # every gate riser runs past the outermost bus, so every phase line crosses the same buses
+        rect m1 $gx [expr {$gy - 0.23}] [expr {$gx + 0.32}] [expr {[bus_y shield_t4] + 0.5}]
         cut via1 [expr {$gx + 0.16}] [bus_y bpb$k] 0.26 0.4
         rect m1 [expr {$ox - 0.16}] [expr {$oy + $p_diff_top}] [expr {$ox + 0.16}] [expr {[bus_y vdd] + 0.5}]
         cut via1 $ox [bus_y vdd] 0.26 0.4
@@ -296,7 +340,7 @@ foreach side {p n} {
         rect m3 [expr {$center - 0.5}] [expr {$oy + $n_high - 0.5}] [expr {$center + 0.5}] $x_band_top
         cut via2 $center [x_track $side$k]
         lassign [gate_frame $ox $oy $read_fingers $n_diff_top 0.16] gx gy
-        rect m1 $gx [expr {[bus_y rd$k] - 0.5}] [expr {$gx + 0.32}] [expr {$oy + 0.625}]
+        rect m1 $gx [expr {[bus_y shield_b4] - 0.5}] [expr {$gx + 0.32}] [expr {$oy + 0.625}]
         cut via1 [expr {$gx + 0.16}] [bus_y rd$k] 0.26 0.4
         rect m1 [expr {$ox - 0.16}] [expr {[bus_y vss] - 0.5}] [expr {$ox + 0.16}] [expr {$oy + 0.5}]
         cut via1 $ox [bus_y vss] 0.26 0.4
@@ -311,6 +355,24 @@ foreach side {p n} {
     cut via2 $tap [bus_y vrd]
 }
 
+# vss shields between the switch verticals where they cross the channel
+set shield_bottom [expr {[slot_y 0] - $track_width / 2}]
+set shield_top [expr {[slot_y [expr {$slots - 1}]] + $track_width / 2}]
+foreach side {p n} {
+    for {set k 0} {$k <= 4} {incr k} {
+        set center [expr {$first_clamp + $clamp_pitch * $k + [ring_center $clamp_fingers]}]
+        set offsets [expr {$k < 4 ? {-1.5 1.5} : {-1.5}}]
+        foreach offset $offsets {
+            set x [mirror $side [expr {$center + $offset}]]
+            rect m3 [expr {$x - $shield_width / 2}] $shield_bottom [expr {$x + $shield_width / 2}] $shield_top
+            foreach s [list 0 $band_gap [expr {$slots - 1}]] {
+                cut m3 $x [slot_y $s] 0.8 0.8
+                cut via2 $x [slot_y $s]
+            }
+        }
+    }
+}
+
 # ports
 proc port_label {name x y layer} {
     box values [format %.3fum [expr {$x - 0.2}]] [format %.3fum [expr {$y - 0.2}]] [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$y + 0.2}]]
@@ -322,7 +384,7 @@ for {set k 0} {$k < 4} {incr k} {
     port_label xn$k [expr {[mirror n $track_left] - 0.5}] [x_track n$k] m2
     port_label hn$k [expr {[mirror n $track_left] - 0.5}] [h_track n$k] m2
 }
-foreach name [concat $top_buses $bottom_buses] {
+foreach name [lsearch -all -inline -not [concat $top_buses $bottom_buses] shield_*] {
     port_label $name [expr {$bus_left + 0.5}] [bus_y $name] m2
 }
 
