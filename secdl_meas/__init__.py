@@ -1,9 +1,11 @@
-from .records import DelayFit, Record, clocked_record, input_at, sampling_delay
-from .figures import CellFit, Sfdr, cell_fit, droop_mv, sfdr, worst_cell
+from .records import CarryDelayFit, DelayFit, Record, carry_over, clocked_record, input_at, sampling_delay
+from .figures import CarryFit, CellFit, Sfdr, carry_fit, cell_fit, droop_mv, sfdr, worst_cell
 from .samples import LagFit, crossings, edges, lag_periods, order_errors, read_instants, sample_at
 from .waveform import MeasurementError, WaveformError, column, differential, read_waveform
 
 __all__ = [
+    "CarryDelayFit",
+    "CarryFit",
     "CellFit",
     "DelayFit",
     "Record",
@@ -12,6 +14,8 @@ __all__ = [
     "MeasurementError",
     "Sfdr",
     "WaveformError",
+    "carry_fit",
+    "carry_over",
     "cell_fit",
     "column",
     "crossings",

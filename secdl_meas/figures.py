@@ -21,6 +21,16 @@ class CellFit(NamedTuple):
     offset_cell: int
 
 
+class CarryFit(NamedTuple):
+    gains: np.ndarray
+    carries: np.ndarray
+    carry_errors: np.ndarray
+    offsets: np.ndarray
+    residual: float
+    carry_pct: float
+    carry_spread_pct: float
+
+
 def sfdr(samples, fundamental_bin, length=64):
     """SFDR in dBc of a coherent record, no window, spurs searched over bins 1 to N/2."""
     samples = _vector(samples, "samples")
@@ -87,6 +97,59 @@ def cell_fit(u, y, phase=0, cells=4):
         gain_cell=gain_cell,
         offset_mv=offset_deviation / mean_gain * 1000.0,
         offset_cell=offset_cell,
+    )
+
+
+def carry_fit(u, y, discard=8, lag=3, cells=4, min_independent=0.2):
+    """Fit y[n] = g*u[n-lag] + c*y[n-1] + o per cell over samples discard on, where sample n is
+    read out of cell (n - lag) mod cells. c is the share of the previous output sample that is
+    carried into the next one, and carry_errors are its standard errors from the residuals."""
+    u, y = _pair(u, y)
+    if lag < 0 or cells < 1 or discard < 0:
+        raise MeasurementError("discard and lag must not be negative, cells must be positive")
+    counted = np.arange(max(discard, lag, 1), y.size)
+    cell_of = (counted - lag) % cells
+
+    gains = np.empty(cells)
+    carries = np.empty(cells)
+    carry_errors = np.empty(cells)
+    offsets = np.empty(cells)
+    residual = 0.0
+    for cell in range(cells):
+        n = counted[cell_of == cell]
+        taken, previous, output = u[n - lag], y[n - 1], y[n]
+        if n.size < 4 or np.unique(taken).size < 2:
+            raise MeasurementError(
+                f"cell {cell} has {n.size} samples with {np.unique(taken).size} distinct inputs, "
+                "needs at least 4 samples and 2 inputs")
+
+        # the previous sample must move apart from the cell's own input, or a gain error and a
+        # few ps of sampling-instant error read as carry-over
+        design = np.column_stack([taken, np.ones_like(taken)])
+        explained, *_ = np.linalg.lstsq(design, previous, rcond=None)
+        independent = previous - design @ explained
+        if not np.ptp(independent) > min_independent * np.ptp(output):
+            raise MeasurementError(
+                f"cell {cell}: the previous sample follows the cell's own input, its independent "
+                f"part spans {np.ptp(independent) * 1e3:.3g} mV against "
+                f"{np.ptp(output) * 1e3:.3g} mV of output")
+
+        design = np.column_stack([taken, previous, np.ones_like(taken)])
+        solution, *_ = np.linalg.lstsq(design, output, rcond=None)
+        gains[cell], carries[cell], offsets[cell] = solution
+        squares = float(np.sum((output - design @ solution) ** 2))
+        variance = squares / (n.size - 3) * np.linalg.inv(design.T @ design)[1, 1]
+        carry_errors[cell] = np.sqrt(variance)
+        residual += squares
+
+    return CarryFit(
+        gains=gains,
+        carries=carries,
+        carry_errors=carry_errors,
+        offsets=offsets,
+        residual=residual,
+        carry_pct=float(carries.mean() * 100.0),
+        carry_spread_pct=float(np.ptp(carries) * 100.0),
     )
 
 

@@ -3,6 +3,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from .figures import CarryFit, carry_fit
 from .samples import LagFit, crossings, lag_periods, sample_at
 from .waveform import MeasurementError, column, differential, read_waveform
 
@@ -26,6 +27,13 @@ class DelayFit(NamedTuple):
     u: np.ndarray
     y: np.ndarray
     fit: LagFit
+
+
+class CarryDelayFit(NamedTuple):
+    delay: float
+    u: np.ndarray
+    y: np.ndarray
+    fit: CarryFit
 
 
 def clocked_record(path, release, read_margin=READ_MARGIN):
@@ -63,15 +71,19 @@ def input_at(record, delay):
     return sample_at(record.waveform["time"], column(record.waveform, "v(vd)"), record.edges + delay)
 
 
+def _usable(record, max_delay):
+    end = record.waveform["time"][-1]
+    usable = int(np.count_nonzero(record.edges + max_delay <= end))
+    return record._replace(edges=record.edges[:usable], y=record.y[:usable])
+
+
 def sampling_delay(record, discard=8, max_delay=MAX_SAMPLING_DELAY, step=DELAY_STEP):
     """Effective sampling instant after the clock edge, 0 to max_delay: the delay at which the
     input best fits the output, with the lag fitted at every trial delay. Records whose last
     edges leave no room for max_delay are shortened to the edges that do."""
     if max_delay < 0 or step <= 0:
         raise MeasurementError("max_delay must not be negative and step must be positive")
-    end = record.waveform["time"][-1]
-    usable = int(np.count_nonzero(record.edges + max_delay <= end))
-    shortened = record._replace(edges=record.edges[:usable], y=record.y[:usable])
+    shortened = _usable(record, max_delay)
 
     best = None
     for delay in np.arange(0.0, max_delay + step / 2, step):
@@ -79,4 +91,22 @@ def sampling_delay(record, discard=8, max_delay=MAX_SAMPLING_DELAY, step=DELAY_S
         fit = lag_periods(u, shortened.y, discard=discard)
         if best is None or fit.residual < best.fit.residual:
             best = DelayFit(float(delay), u, shortened.y, fit)
+    return best
+
+
+def carry_over(record, discard=8, lag=3, max_delay=MAX_SAMPLING_DELAY, step=DELAY_STEP):
+    """Per-cell carry-over and gain from carry_fit, with the sampling delay fitted together
+    with them. Edges are shortened as in sampling_delay."""
+    if max_delay < 0 or step <= 0:
+        raise MeasurementError("max_delay must not be negative and step must be positive")
+    shortened = _usable(record, max_delay)
+
+    # on a smooth input a carry-over c reads like a sampling instant -c periods later, so a
+    # delay fitted without the carry term takes up part of it
+    best = None
+    for delay in np.arange(0.0, max_delay + step / 2, step):
+        u = input_at(shortened, delay)
+        fit = carry_fit(u, shortened.y, discard=discard, lag=lag)
+        if best is None or fit.residual < best.fit.residual:
+            best = CarryDelayFit(float(delay), u, shortened.y, fit)
     return best

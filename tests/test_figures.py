@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from secdl_meas import MeasurementError, cell_fit, droop_mv, sfdr, worst_cell
+from secdl_meas import MeasurementError, carry_fit, cell_fit, droop_mv, sfdr, worst_cell
 
 N = 64
 n = np.arange(N)
@@ -158,6 +158,130 @@ def test_cell_fit_needs_samples():
     u[2::4] = 0.1
     with pytest.raises(MeasurementError, match="cell 2 .* 1 distinct"):
         cell_fit(u, y)
+
+
+# carry-over
+
+def carried(u, gains, carries, offsets, lag=3, cells=4):
+    """Output read out of cell (n - lag) mod cells, with a share of the previous output."""
+    y = np.zeros(u.size)
+    for index in range(u.size):
+        cell = (index - lag) % cells
+        taken = u[index - lag] if index >= lag else 0.0
+        previous = y[index - 1] if index else 0.0
+        y[index] = gains[cell] * taken + carries[cell] * previous + offsets[cell]
+    return y
+
+
+def line_input(steps=(215, 225, 230, 235, 240), delay=0.285, count=49):
+    """The line deck's input at each sampling instant, edge k at 17.5 + 5k ns."""
+    time = 17.5 + 5.0 * np.arange(count) + delay
+    level = np.where(time < 40, -0.3, -0.3 + 0.6 * (time - 40) / 80)
+    level = np.where(time < 120, level, 0.3 * np.cos(2 * math.pi * 0.025 * (time - 120)))
+    level = np.where(time < 200, level, 0.3)
+    for step in steps:
+        level = np.where(time < step, level, -level if time[0] < step else level)
+    return level
+
+
+def test_carry_fit_equal_cells():
+    u = np.random.default_rng(3).uniform(-0.3, 0.3, 60)
+    y = carried(u, [0.83] * 4, [-0.006] * 4, [0.001] * 4)
+    result = carry_fit(u, y)
+    assert result.gains == pytest.approx([0.83] * 4, abs=1e-12)
+    assert result.carries == pytest.approx([-0.006] * 4, abs=1e-12)
+    assert result.offsets == pytest.approx([0.001] * 4, abs=1e-12)
+    assert result.carry_pct == pytest.approx(-0.6)
+    assert result.carry_spread_pct == pytest.approx(0.0, abs=1e-9)
+    assert result.carry_errors == pytest.approx([0.0] * 4, abs=1e-9)
+
+
+def test_carry_fit_standard_error_follows_the_noise():
+    u = np.random.default_rng(9).uniform(-0.3, 0.3, 400)
+    y = carried(u, [0.83] * 4, [-0.006] * 4, [0.0] * 4)
+    results = [carry_fit(u, y + np.random.default_rng(seed).normal(0.0, 2e-4, u.size))
+               for seed in range(200)]
+    scatter = np.std([result.carries for result in results], axis=0)
+    assert np.mean([result.carry_errors for result in results], axis=0) == pytest.approx(scatter, rel=0.2)
+
+
+def test_carry_fit_unequal_cells():
+    gains = [0.830, 0.832, 0.829, 0.8315]
+    carries = [-0.006, -0.004, -0.0075, 0.002]
+    offsets = [0.0, 0.0012, -0.0008, 0.0003]
+    u = np.random.default_rng(4).uniform(-0.3, 0.3, 60)
+    result = carry_fit(u, carried(u, gains, carries, offsets))
+    assert result.gains == pytest.approx(gains, abs=1e-12)
+    assert result.carries == pytest.approx(carries, abs=1e-12)
+    assert result.offsets == pytest.approx(offsets, abs=1e-12)
+    assert result.carry_pct == pytest.approx(-0.3875)
+    assert result.carry_spread_pct == pytest.approx(0.95)
+
+
+def test_carry_fit_cell_follows_the_lag():
+    carries = [-0.006, -0.004, -0.0075, 0.002]
+    u = np.random.default_rng(5).uniform(-0.3, 0.3, 60)
+    y = carried(u, [0.83] * 4, carries, [0.0] * 4, lag=2)
+    assert carry_fit(u, y, lag=2).carries == pytest.approx(carries, abs=1e-12)
+
+    # one period too late, the previous output is the cell's own input times the gain
+    with pytest.raises(MeasurementError, match="previous sample follows"):
+        carry_fit(u, y, lag=3)
+
+
+def test_carry_fit_on_the_line_stimulus():
+    gains = [0.830, 0.832, 0.829, 0.8315]
+    carries = [-0.006, -0.005, -0.007, -0.0055]
+    offsets = [0.0, 0.0002, -0.0001, 0.0]
+    u = line_input()
+    result = carry_fit(u, carried(u, gains, carries, offsets))
+    assert result.carries == pytest.approx(carries, abs=1e-12)
+    assert result.carry_spread_pct == pytest.approx(0.2)
+
+
+def test_carry_fit_rejects_the_former_line_steps():
+    # steps at 215 and 235 ns both land on cell 0, and cell 1's previous output follows its input
+    u = line_input(steps=(215, 235))
+    y = carried(u, [0.83] * 4, [-0.006] * 4, [0.0] * 4)
+    with pytest.raises(MeasurementError, match="cell 1: the previous sample follows"):
+        carry_fit(u, y)
+
+
+def test_carry_fit_rejects_the_sfdr_sine():
+    u = 0.2 * np.sin(2 * math.pi * 31 * np.arange(72) / 64 + 0.3)
+    y = carried(u, [0.83] * 4, [-0.006] * 4, [0.0] * 4)
+    with pytest.raises(MeasurementError, match="previous sample follows"):
+        carry_fit(u, y)
+
+
+def test_carry_fit_rejects_a_ramp():
+    u = np.linspace(-0.3, 0.3, 60)
+    y = carried(u, [0.83] * 4, [-0.006] * 4, [0.0] * 4)
+    with pytest.raises(MeasurementError, match="previous sample follows"):
+        carry_fit(u, y)
+
+
+def test_carry_fit_needs_distinct_inputs():
+    u = np.random.default_rng(6).uniform(-0.3, 0.3, 40)
+    u[2::4] = 0.1
+    y = carried(u, [0.83] * 4, [-0.006] * 4, [0.0] * 4)
+    with pytest.raises(MeasurementError, match="cell 2 has 8 samples with 1 distinct"):
+        carry_fit(u, y)
+
+
+def test_carry_fit_needs_samples():
+    u = np.random.default_rng(7).uniform(-0.3, 0.3, 17)
+    y = carried(u, [0.83] * 4, [-0.006] * 4, [0.0] * 4)
+    with pytest.raises(MeasurementError, match="cell 0 has 2 samples"):
+        carry_fit(u, y)
+    with pytest.raises(MeasurementError):
+        carry_fit(u, y[:-1])
+
+
+def test_carry_fit_rejects_a_dead_output():
+    u = np.random.default_rng(8).uniform(-0.3, 0.3, 40)
+    with pytest.raises(MeasurementError, match="previous sample follows"):
+        carry_fit(u, np.zeros(40))
 
 
 # droop

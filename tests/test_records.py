@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from wrdata import write_wrdata
 
-from secdl_meas import MeasurementError, Record, clocked_record, sampling_delay
+from secdl_meas import MeasurementError, Record, carry_over, clocked_record, sampling_delay
 
 PERIOD = 5e-9
 FIRST_EDGE = 2.5e-9
@@ -119,3 +119,74 @@ def test_record_without_input_fails(tmp_path):
     waveform = {name: values for name, values in record.waveform.items() if name != "v(vd)"}
     with pytest.raises(MeasurementError, match="v\\(vd\\)"):
         sampling_delay(Record(record.edges, record.instants, record.u, record.y, waveform))
+
+
+# carry-over
+
+def line_wave(time):
+    """The line deck's input: ramp, 25 MHz cosine and five full-scale steps."""
+    ns = time * 1e9
+    level = np.where(ns < 40, -0.3, -0.3 + 0.6 * (ns - 40) / 80)
+    level = np.where(ns < 120, level, 0.3 * np.cos(2 * math.pi * 0.025 * (ns - 120)))
+    level = np.where(ns < 200, level, 0.3)
+    for step in (215, 225, 230, 235, 240):
+        level = np.where(ns < step, level, -level)
+    return level
+
+
+def carried_case(tmp_path, true_delay, gains, carries, offsets):
+    """A line record whose output takes the given share of the previous output, with the
+    input taken true_delay after smpb."""
+    edges = 17.5e-9 + PERIOD * np.arange(50)
+    grid = np.concatenate([np.arange(0.0, edges[-1] + 2e-9, 10e-12), edges, edges + SMPB_DELAY])
+    time = np.unique(np.round(grid, 15))
+    taken = line_wave(edges + SMPB_DELAY + true_delay)
+
+    held = np.zeros(edges.size)
+    output = np.zeros(time.size)
+    for index in range(3, edges.size):
+        cell = (index - 3) % 4
+        held[index] = gains[cell] * taken[index - 3] + carries[cell] * held[index - 1] + offsets[cell]
+        output[(time > edges[index - 1]) & (time <= edges[index])] = held[index]
+
+    path = tmp_path / "line.txt"
+    write_wrdata(path, {
+        "time": time,
+        "v(vd)": line_wave(time),
+        "v(clk)": pulse(time, edges, PERIOD / 2),
+        "v(out_p)": 0.9 + output / 2,
+        "v(out_n)": 0.9 - output / 2,
+        "v(xdut.smpb)": pulse(time, edges + SMPB_DELAY, 300e-12),
+    })
+    return path
+
+
+def test_carry_over_known_cells(tmp_path):
+    gains = [0.830, 0.832, 0.829, 0.8315]
+    carries = [-0.006, -0.005, -0.007, -0.0055]
+    offsets = [0.0, 0.0002, -0.0001, 0.0]
+    path = carried_case(tmp_path, 185e-12, gains, carries, offsets)
+    result = carry_over(clocked_record(path, 0.0))
+    assert result.delay == pytest.approx(285e-12, abs=1e-15)
+    assert result.fit.gains == pytest.approx(gains, abs=1e-5)
+    assert result.fit.carries == pytest.approx(carries, abs=1e-5)
+    assert result.fit.carry_pct == pytest.approx(-0.5875, abs=1e-3)
+    assert result.fit.carry_spread_pct == pytest.approx(0.2, abs=2e-3)
+
+
+def test_carry_over_is_not_taken_for_a_late_sample(tmp_path):
+    # a fit without the carry term puts the sampling instant later instead
+    path = carried_case(tmp_path, 185e-12, [0.83] * 4, [-0.006] * 4, [0.0] * 4)
+    record = clocked_record(path, 0.0)
+    assert sampling_delay(record).delay > 300e-12
+    result = carry_over(record)
+    assert result.delay == pytest.approx(285e-12, abs=1e-15)
+    assert result.fit.carries == pytest.approx([-0.006] * 4, abs=1e-5)
+
+
+def test_carry_over_without_steps_fails(tmp_path):
+    path = carried_case(tmp_path, 185e-12, [0.83] * 4, [-0.006] * 4, [0.0] * 4)
+    record = clocked_record(path, 0.0)
+    ramp = record._replace(edges=record.edges[:24], y=record.y[:24])
+    with pytest.raises(MeasurementError, match="previous sample follows"):
+        carry_over(ramp)
