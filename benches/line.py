@@ -28,11 +28,13 @@ def main():
         for n in range(DISCARD, len(u)):
             print(f"{record.edges[n] * 1e9:8.2f} {u[n] * 1e3:9.1f} {y[n] * 1e3:10.1f} {u[n - 3] * 1e3:26.1f}")
         print(f"carry-over fitted with the sampling delay at {carry.delay * 1e12:.0f} ps")
-        print(f"{'cell':>4} {'gain':>8} {'carry_over_pct':>15} {'standard_error_pct':>19} {'offset_mv':>10}")
+        print(f"{'cell':>4} {'gain':>8} {'carry_over_pct':>15} {'standard_error_pct':>19} "
+              f"{'memory_pct':>11} {'offset_mv':>10}")
         cells = carry.fit
         for cell in range(cells.gains.size):
             print(f"{cell:4d} {cells.gains[cell]:8.4f} {cells.carries[cell] * 100:15.3f} "
-                  f"{cells.carry_errors[cell] * 100:19.3f} {cells.offsets[cell] * 1e3:10.3f}")
+                  f"{cells.carry_errors[cell] * 100:19.3f} {cells.memories[cell] * 100:11.3f} "
+                  f"{cells.offsets[cell] * 1e3:10.3f}")
     print(f"lag_periods = {fit.lag}")
     print(f"order_errors = {errors}")
     print(f"gain = {fit.gain:.4f}")

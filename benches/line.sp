@@ -6,14 +6,18 @@ whole line: ramp, bin-8 sine and full-scale steps through the four cells
 vclk clk_src 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 vrst rst_src 0 pwl(0 0 16n 0 16.05n {vdd})
 
-* differential stimulus: ramp 40 to 120 ns, 25 MHz cosine to 200 ns, steps at 215, 225, 230,
-* 235 and 240 ns
+* differential stimulus: ramp 40 to 120 ns, 25 MHz cosine to 200 ns, then full-scale steps at
+* 200, 210, 215, 225, 230 and 235 ns
 * the steps are placed so that every cell takes a sample just after one, where the previous
-* output has the other sign, which separates the carry-over of that output from the cell's gain
+* output has the other sign, and another where its own previous sample has the other sign,
+* which separates the carry-over of the previous output from the cell's gain and memory
 .param fsine=25meg tedge=100p
 bvd vd 0 v = time < 40n ? -0.3 :
 + time < 120n ? -0.3 + 0.6*(time - 40n)/80n :
 + time < 200n ? 0.3*cos(2*pi*fsine*(time - 120n)) :
++ time < 200n + tedge ? 0.3 - 0.6*(time - 200n)/tedge :
++ time < 210n ? -0.3 :
++ time < 210n + tedge ? -0.3 + 0.6*(time - 210n)/tedge :
 + time < 215n ? 0.3 :
 + time < 215n + tedge ? 0.3 - 0.6*(time - 215n)/tedge :
 + time < 225n ? -0.3 :
@@ -21,9 +25,7 @@ bvd vd 0 v = time < 40n ? -0.3 :
 + time < 230n ? 0.3 :
 + time < 230n + tedge ? 0.3 - 0.6*(time - 230n)/tedge :
 + time < 235n ? -0.3 :
-+ time < 235n + tedge ? -0.3 + 0.6*(time - 235n)/tedge :
-+ time < 240n ? 0.3 :
-+ time < 240n + tedge ? 0.3 - 0.6*(time - 240n)/tedge : -0.3
++ time < 235n + tedge ? -0.3 + 0.6*(time - 235n)/tedge : 0.3
 
 * hold nodes start leaked apart, as after a long reset
 .ic v(xdut.hp1)=0.3 v(xdut.hn1)=1.8 v(xdut.hp2)=1.8 v(xdut.hn2)=0.2

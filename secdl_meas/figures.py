@@ -25,6 +25,7 @@ class CarryFit(NamedTuple):
     gains: np.ndarray
     carries: np.ndarray
     carry_errors: np.ndarray
+    memories: np.ndarray
     offsets: np.ndarray
     residual: float
     carry_pct: float
@@ -101,44 +102,52 @@ def cell_fit(u, y, phase=0, cells=4):
 
 
 def carry_fit(u, y, discard=8, lag=3, cells=4, min_independent=0.2):
-    """Fit y[n] = g*u[n-lag] + c*y[n-1] + o per cell over samples discard on, where sample n is
-    read out of cell (n - lag) mod cells. c is the share of the previous output sample that is
-    carried into the next one, and carry_errors are its standard errors from the residuals."""
+    """Fit y[n] = g*u[n-lag] + c*y[n-1] + m*u[n-lag-cells] + o per cell over samples discard
+    on, where sample n is read out of cell (n - lag) mod cells. c is the share of the previous
+    output sample carried into the next one, with its standard error from the residuals, and
+    m the share of the same cell's previous input sample."""
     u, y = _pair(u, y)
     if lag < 0 or cells < 1 or discard < 0:
         raise MeasurementError("discard and lag must not be negative, cells must be positive")
-    counted = np.arange(max(discard, lag, 1), y.size)
+    counted = np.arange(max(discard, lag + cells), y.size)
     cell_of = (counted - lag) % cells
 
     gains = np.empty(cells)
     carries = np.empty(cells)
     carry_errors = np.empty(cells)
+    memories = np.empty(cells)
     offsets = np.empty(cells)
     residual = 0.0
     for cell in range(cells):
         n = counted[cell_of == cell]
         taken, previous, output = u[n - lag], y[n - 1], y[n]
-        if n.size < 4 or np.unique(taken).size < 2:
+        before = u[n - lag - cells]
+        if n.size < 5 or np.unique(taken).size < 2:
             raise MeasurementError(
                 f"cell {cell} has {n.size} samples with {np.unique(taken).size} distinct inputs, "
-                "needs at least 4 samples and 2 inputs")
+                "needs at least 5 samples and 2 inputs")
 
-        # the previous sample must move apart from the cell's own input, or a gain error and a
+        # the previous output must move apart from the cell's own inputs, or a gain error and a
         # few ps of sampling-instant error read as carry-over
-        design = np.column_stack([taken, np.ones_like(taken)])
-        explained, *_ = np.linalg.lstsq(design, previous, rcond=None)
-        independent = previous - design @ explained
+        others = np.column_stack([taken, before, np.ones_like(taken)])
+        explained, *_ = np.linalg.lstsq(others, previous, rcond=None)
+        independent = previous - others @ explained
         if not np.ptp(independent) > min_independent * np.ptp(output):
             raise MeasurementError(
-                f"cell {cell}: the previous sample follows the cell's own input, its independent "
+                f"cell {cell}: the previous sample follows the cell's own inputs, its independent "
                 f"part spans {np.ptp(independent) * 1e3:.3g} mV against "
                 f"{np.ptp(output) * 1e3:.3g} mV of output")
 
-        design = np.column_stack([taken, previous, np.ones_like(taken)])
+        design = np.column_stack([taken, previous, before, np.ones_like(taken)])
+        scaled = design / np.linalg.norm(design, axis=0)
+        if np.linalg.matrix_rank(scaled, tol=1e-6) < 4:
+            raise MeasurementError(
+                f"cell {cell}: its input and its previous input move together, so gain and "
+                "memory cannot be told apart")
         solution, *_ = np.linalg.lstsq(design, output, rcond=None)
-        gains[cell], carries[cell], offsets[cell] = solution
+        gains[cell], carries[cell], memories[cell], offsets[cell] = solution
         squares = float(np.sum((output - design @ solution) ** 2))
-        variance = squares / (n.size - 3) * np.linalg.inv(design.T @ design)[1, 1]
+        variance = squares / (n.size - 4) * np.linalg.inv(design.T @ design)[1, 1]
         carry_errors[cell] = np.sqrt(variance)
         residual += squares
 
@@ -146,6 +155,7 @@ def carry_fit(u, y, discard=8, lag=3, cells=4, min_independent=0.2):
         gains=gains,
         carries=carries,
         carry_errors=carry_errors,
+        memories=memories,
         offsets=offsets,
         residual=residual,
         carry_pct=float(carries.mean() * 100.0),

@@ -162,25 +162,31 @@ def test_cell_fit_needs_samples():
 
 # carry-over
 
-def carried(u, gains, carries, offsets, lag=3, cells=4):
-    """Output read out of cell (n - lag) mod cells, with a share of the previous output."""
+def carried(u, gains, carries, offsets, memories=(0.0,) * 4, lag=3, cells=4):
+    """Output read out of cell (n - lag) mod cells, with a share of the previous output and
+    of the same cell's previous input."""
     y = np.zeros(u.size)
     for index in range(u.size):
         cell = (index - lag) % cells
         taken = u[index - lag] if index >= lag else 0.0
+        before = u[index - lag - cells] if index >= lag + cells else 0.0
         previous = y[index - 1] if index else 0.0
-        y[index] = gains[cell] * taken + carries[cell] * previous + offsets[cell]
+        y[index] = (gains[cell] * taken + carries[cell] * previous + memories[cell] * before
+                    + offsets[cell])
     return y
 
 
-def line_input(steps=(215, 225, 230, 235, 240), delay=0.285, count=49):
+LINE_STEPS = (200, 210, 215, 225, 230, 235)
+
+
+def line_input(steps=LINE_STEPS, delay=0.285, count=49):
     """The line deck's input at each sampling instant, edge k at 17.5 + 5k ns."""
     time = 17.5 + 5.0 * np.arange(count) + delay
     level = np.where(time < 40, -0.3, -0.3 + 0.6 * (time - 40) / 80)
     level = np.where(time < 120, level, 0.3 * np.cos(2 * math.pi * 0.025 * (time - 120)))
     level = np.where(time < 200, level, 0.3)
     for step in steps:
-        level = np.where(time < step, level, -level if time[0] < step else level)
+        level = np.where(time < step, level, -level)
     return level
 
 
@@ -208,11 +214,13 @@ def test_carry_fit_standard_error_follows_the_noise():
 def test_carry_fit_unequal_cells():
     gains = [0.830, 0.832, 0.829, 0.8315]
     carries = [-0.006, -0.004, -0.0075, 0.002]
+    memories = [0.003, 0.0, -0.001, 0.005]
     offsets = [0.0, 0.0012, -0.0008, 0.0003]
     u = np.random.default_rng(4).uniform(-0.3, 0.3, 60)
-    result = carry_fit(u, carried(u, gains, carries, offsets))
+    result = carry_fit(u, carried(u, gains, carries, offsets, memories))
     assert result.gains == pytest.approx(gains, abs=1e-12)
     assert result.carries == pytest.approx(carries, abs=1e-12)
+    assert result.memories == pytest.approx(memories, abs=1e-12)
     assert result.offsets == pytest.approx(offsets, abs=1e-12)
     assert result.carry_pct == pytest.approx(-0.3875)
     assert result.carry_spread_pct == pytest.approx(0.95)
@@ -232,15 +240,17 @@ def test_carry_fit_cell_follows_the_lag():
 def test_carry_fit_on_the_line_stimulus():
     gains = [0.830, 0.832, 0.829, 0.8315]
     carries = [-0.006, -0.005, -0.007, -0.0055]
+    memories = [0.004, 0.003, 0.0, 0.002]
     offsets = [0.0, 0.0002, -0.0001, 0.0]
     u = line_input()
-    result = carry_fit(u, carried(u, gains, carries, offsets))
+    result = carry_fit(u, carried(u, gains, carries, offsets, memories))
     assert result.carries == pytest.approx(carries, abs=1e-12)
+    assert result.memories == pytest.approx(memories, abs=1e-12)
     assert result.carry_spread_pct == pytest.approx(0.2)
 
 
 def test_carry_fit_rejects_the_former_line_steps():
-    # steps at 215 and 235 ns both land on cell 0, and cell 1's previous output follows its input
+    # steps at 215 and 235 ns both land on cell 0, and cell 1's previous output follows its inputs
     u = line_input(steps=(215, 235))
     y = carried(u, [0.83] * 4, [-0.006] * 4, [0.0] * 4)
     with pytest.raises(MeasurementError, match="cell 1: the previous sample follows"):

@@ -123,24 +123,27 @@ def test_record_without_input_fails(tmp_path):
 
 # carry-over
 
-def line_wave(time):
-    """The line deck's input: ramp, 25 MHz cosine and five full-scale steps."""
+LINE_STEPS = (200, 210, 215, 225, 230, 235)
+
+
+def line_wave(time, steps=LINE_STEPS):
+    """The line deck's input: ramp, 25 MHz cosine and full-scale steps."""
     ns = time * 1e9
     level = np.where(ns < 40, -0.3, -0.3 + 0.6 * (ns - 40) / 80)
     level = np.where(ns < 120, level, 0.3 * np.cos(2 * math.pi * 0.025 * (ns - 120)))
     level = np.where(ns < 200, level, 0.3)
-    for step in (215, 225, 230, 235, 240):
+    for step in steps:
         level = np.where(ns < step, level, -level)
     return level
 
 
-def carried_case(tmp_path, true_delay, gains, carries, offsets):
+def carried_case(tmp_path, true_delay, gains, carries, offsets, steps=LINE_STEPS):
     """A line record whose output takes the given share of the previous output, with the
     input taken true_delay after smpb."""
     edges = 17.5e-9 + PERIOD * np.arange(50)
     grid = np.concatenate([np.arange(0.0, edges[-1] + 2e-9, 10e-12), edges, edges + SMPB_DELAY])
     time = np.unique(np.round(grid, 15))
-    taken = line_wave(edges + SMPB_DELAY + true_delay)
+    taken = line_wave(edges + SMPB_DELAY + true_delay, steps)
 
     held = np.zeros(edges.size)
     output = np.zeros(time.size)
@@ -152,7 +155,7 @@ def carried_case(tmp_path, true_delay, gains, carries, offsets):
     path = tmp_path / "line.txt"
     write_wrdata(path, {
         "time": time,
-        "v(vd)": line_wave(time),
+        "v(vd)": line_wave(time, steps),
         "v(clk)": pulse(time, edges, PERIOD / 2),
         "v(out_p)": 0.9 + output / 2,
         "v(out_n)": 0.9 - output / 2,
@@ -184,9 +187,7 @@ def test_carry_over_is_not_taken_for_a_late_sample(tmp_path):
     assert result.fit.carries == pytest.approx([-0.006] * 4, abs=1e-5)
 
 
-def test_carry_over_without_steps_fails(tmp_path):
-    path = carried_case(tmp_path, 185e-12, [0.83] * 4, [-0.006] * 4, [0.0] * 4)
-    record = clocked_record(path, 0.0)
-    ramp = record._replace(edges=record.edges[:24], y=record.y[:24])
+def test_carry_over_with_the_former_steps_fails(tmp_path):
+    path = carried_case(tmp_path, 185e-12, [0.83] * 4, [-0.006] * 4, [0.0] * 4, steps=(215, 235))
     with pytest.raises(MeasurementError, match="previous sample follows"):
-        carry_over(ramp)
+        carry_over(clocked_record(path, 0.0))
