@@ -112,7 +112,8 @@ figure is still unmet at some corner stands in ``signoff/pending``.
        0.3 to 0.6 % with no mismatch.
      - degrades SFDR and gain spread
      - The reset starts and ends at fixed taps of the delay line; the NOR only guards it.
-     - ``mismatch`` without mismatch, ``sfdr`` at every corner
+     - ``mismatch`` without mismatch, ``sfdr`` at every corner, carry-over per cell on
+       ``line`` at every corner
    * - L3
      - At ss_cold the input switch's gate rose 1.8 ns after ``trk``, so each sample kept
        6 % of the same cell's previous one and 11 samples were out of order.
@@ -189,6 +190,58 @@ says otherwise.
 - L1 and L2: ``sfdr`` gave 67.84, 69.24 and 65.37 dBc at 0.4 Vpp, limited by interleaving
   spurs from the drawn array's systematic cell gain differences (up to 0.1 %). On the
   schematic it gave 74 to 79 dBc.
+- L2, carry-over: the aim is that every cell keeps the same share of the previous output
+  sample, within 0.1 % of that sample. The ``line`` post script fits each cell's share
+  beside its gain and its share of its own previous sample, with the sampling delay fitted
+  again (265, 335 and 225 ps at tt, ss_cold and ff_hot). The figures below come from ``signoff sim`` runs of ``line``
+  at each corner, one at a time, on the schematic with the extracted hold array and with
+  the steps at 200, 210, 215, 225, 230 and 235 ns. They are in percent of the previous
+  sample, and the standard error from the fit residuals follows each cell's figure in
+  parentheses.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Cell 0
+       - Cell 1
+       - Cell 2
+       - Cell 3
+       - ``carry_over_pct``
+       - ``carry_over_spread_pct``
+     * - tt
+       - -0.597 (0.046)
+       - -0.423 (0.049)
+       - -0.482 (0.029)
+       - -0.420 (0.057)
+       - -0.481
+       - 0.177
+     * - ss_cold
+       - -0.307 (0.048)
+       - -0.049 (0.068)
+       - -0.137 (0.029)
+       - -0.044 (0.060)
+       - -0.135
+       - 0.263
+     * - ff_hot
+       - -1.032 (0.043)
+       - -0.893 (0.031)
+       - -0.981 (0.039)
+       - -0.845 (0.050)
+       - -0.938
+       - 0.187
+
+  The spread exceeds the 0.1 % aim at every corner, by about one standard error of the
+  difference at tt and ff_hot and by about two at ss_cold, and cell 0 keeps the largest
+  share at each corner. The common share is a linear term and adds no spur, while at bin 31
+  each cell's difference from the mean acts as a gain difference.
+  Each cell also keeps 0.0 to 0.15 % of its own previous sample at tt and ff_hot and 0.29 to
+  0.46 % at ss_cold, which a fit without that term reads as carry-over. Before the steps
+  were moved, ``line`` had only the steps at 215 and 235 ns, which both fall on cell 0, and
+  the fit refuses that record. The moved steps leave ``stress_v``, ``order_errors``,
+  ``lag_periods`` and ``sampling_delay_ps`` as they were at every corner and ``power_mw``
+  as it was at tt. They raise ``gain`` by up to 0.3 % (0.8313, 0.8432 and 0.8153), because
+  the samples after a sign change are read out larger.
 - L3a: the droop deck now steps its input a whole rotation before the reference read-outs.
 - L6: outputs are read 200 ps before the clock edge, and the known-answer tests cover both
   the read instant and the fitted sampling delay.

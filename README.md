@@ -68,9 +68,14 @@ The project's own row `sfdr_skewed_ring` (the `sfdr` row's limit, with the ring 
 0, 7, 20 and 13 ps late) gave 66.94, 69.27 and 63.29 dBc at tt, ss_cold and ff_hot. Its goal
 of staying within 1 dB of the unskewed figure is missed at ff_hot by 2.08 dB and stands in
 `signoff/pending`. The `line` bench also prints the gain (0.830, 0.843 and 0.813) and the
-fitted sampling delay after the clock edge (285, 330 and 265 ps). The noise estimate adds
-the read-state output noise integrated to 40 GHz (285 uV), the sampled kT/C of both hold
-capacitors (80 uV) and the share of the reset noise left on the follower gates (28 uV).
+fitted sampling delay after the clock edge (285, 330 and 265 ps). Since that run the `line`
+deck's steps were moved so that every cell's carry-over of the previous sample can be
+fitted. `signoff sim` runs of the moved deck, on the schematic with the extracted array,
+gave the gain as 0.831, 0.843 and 0.815 and left the other `line` figures as they were.
+Their carry-over figures are in the document Design review, under Status of the covering
+runs. The noise estimate adds the read-state output noise integrated to 40 GHz (285 uV),
+the sampled kT/C of both hold capacitors (80 uV) and the share of the reset noise left on
+the follower gates (28 uV).
 
 Mismatch runs at the typical corner only, as signoff draws its samples there. The offset and
 gain spread contain a systematic part from the drawn array: cell gains against their mean
@@ -143,7 +148,7 @@ package `secdl_meas`, which reads each output 200 ps before the clock edge.
 
 | bench | stimulus | figures | CPU time per run |
 |---|---|---|---|
-| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `sampling_delay_ps`, `stress_v`, `power_mw` | 2.0 to 3.3 min |
+| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `sampling_delay_ps`, `stress_v`, `power_mw`, `carry_over_pct`, `carry_over_spread_pct` | 2.0 to 3.3 min |
 | `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin` | 3 to 7 min |
 | `sfdr_skew` | as `sfdr`, ring outputs 7, 20 and 13 ps late | as `sfdr` | 3.5 to 4.5 min |
 | `mismatch` | two dc levels, each cell's second sample of each counted, 109 ns | `offset_mv`, `gain_spread_pct` | about 2 min |
@@ -164,6 +169,18 @@ state clamps them. An output sample counts as out of order when it lies more tha
 from the fitted line through the input three periods earlier, or nearer the place of the
 input one period earlier or later, which is where a slipped or swapped cell puts it. The
 input is taken at the fitted sampling delay after each clock edge (0 to 1 ns).
+
+The carry-over figures of `line` come from a fit, for each cell, of `y[n] = g u[n-3] + c
+y[n-1] + m u[n-7] + o` over the counted samples. Here c is the share of the previous output
+sample, read out of the preceding cell through the follower gates, that stays in the next
+one, and m is the share of the cell's own previous sample. `carry_over_pct` is the mean of
+c over the four cells and `carry_over_spread_pct` the largest minus the smallest, both in
+percent of the previous sample. On the ramp and the sine a carry-over c looks like a
+sampling instant -c periods later, so the sampling delay is fitted again together with c.
+The steps after 200 ns give every cell one sample just after the previous output changed
+sign and one just after its own previous sample did. A record that leaves a cell's
+carry-over undetermined stops the post script with an error instead of giving a figure. The
+`line.py --print` table lists g, c with its standard error, and m for each cell.
 
 Two faults are planted in copies of the project by `signoff run`: two cells' read gates
 crossed in the non-overlap generator (`tests/faults/crossed_read.patch`, caught by
