@@ -134,8 +134,10 @@ xsense3 sense2 smpb_low vdd vss nol_inv
 * reset pulse from a fixed tap, the same for every cell
 * all_off only guards against a read gate still on; its rise depends on which input fell
 * last, so timing the pulse from it gave each cell its own carry-over of the previous sample
+* The pulse starts at l12, because at ff_hot all_off rises up to 60 ps before l10 and the
+* nand still moved the start by 14 ps from cell to cell.
 xalloff rd0 rd1 rd2 rd3 all_off vdd vss nol_nor4 wn=0.5 wp=4.0
-xrstgate l10 l19 all_off rst_pulse_n vdd vss nol_nand3
+xrstgate l12 l19 all_off rst_pulse_n vdd vss nol_nand3
 xrst rst_pulse_n rst vdd vss nol_inv wn=1.0 wp=2.5
 xrstb rst rstb vdd vss nol_inv wn=0.6 wp=1.5
 
