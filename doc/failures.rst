@@ -292,6 +292,17 @@ order the cells are read and timing within 0.13 ps. The same deck with every cap
 of the new array replaced by its mean over the four cells gave 69.34 dBc and the same
 pattern at nine tenths of the size, so the drawn array is no longer its main source.
 
+Reset start still followed all_off at ff_hot
+--------------------------------------------
+
+The gp-gn reset was timed from taps l10 and l19 of the delay line, with ``all_off`` as a
+guard in the same nand. In a 100 ns copy of the ff_hot ``sfdr`` deck that wrote the
+generator's nodes, l10 rose 350 ps after the clock edge and ``all_off`` 288 to 347 ps,
+depending on which read had just ended, and the nand still moved the start of ``rst`` from
+425 to 439 ps with it. The pulse now starts at l12. In the same copy ``rst`` then rose 477
+to 480 ps after the edge for every cell, and ``signoff sim`` at ff_hot and 0.4 Vpp gave
+73.88 dBc, against 66.97 dBc with l10, with the per-cell gains within +0.028 and -0.025 %.
+
 Switch stress at the supply's top when cold
 -------------------------------------------
 
