@@ -272,10 +272,48 @@ crossed corner met the limit, and every one gave lag 3 and no order error. In a 
 ss deck that wrote every probed node, the worst pairs were the read-mux NMOS gates at 0 V
 against ``gp`` and ``gn`` at 2.100 V, about 0.6 ns after a clock edge, and against held h
 nodes at 2.099 V. The read level of h and g is ``vrd`` plus ``vhold`` less the input, and
-both ``vrd`` (slow devices) and ``vhold`` (vdd) are at their highest there. No fix has been
-tried yet. The likely repair is a ``vhold`` that stays near 1.8 V above that supply
-whatever the thresholds, which needs a reference and a regulating loop, with its own
-stability and start-up checks.
+both ``vrd`` (slow devices) and ``vhold`` (vdd) are at their highest there. ``vrd`` is only
+0.739 V there, close to the lowest input, so the read level is set by ``vhold`` and by the
+kick of about 0.12 to 0.15 V that the ``smpb`` edge gives the hold nodes. The fix is a
+``vhold`` clamp whose level does not follow the thresholds, so it must not rise at the cold
+end. Three circuits were tried:
+
+#. Two stacked NMOS diodes in place of the PMOS stack, sized near their
+   zero-temperature-coefficient current. In operating points of the bias block alone their
+   knee was too soft: ``vhold`` fell to 1.55 to 1.59 V at 1.62 V and moved by 60 mV per
+   100 uA of load, so the trial went no further.
+#. A shunt regulator: an amplifier compares ``vhold`` through a resistor divider with an
+   NMOS diode (``vz``) and drives a PMOS clamp on ``vhold``. Its loop includes the 9.4 pF
+   on ``vhold``, so it had to be slow (about 2 MHz) to be stable. In the ``line`` decks the
+   reset state and the ``.ic`` nodes load ``vhold`` down to 1.52 V in the operating point,
+   the amplifier output sits at vdd, and it then slews for longer than the whole run while
+   ``vhold`` rises to 1.96 V. ``signoff sim benches/corners/crossed.toml line --corner
+   ss_cold_high`` gave 2.104 V (``trk`` at 2.055 V against vss), and ``signoff sim
+   signoff/secdl.toml line --corner tt`` 1.934 V.
+#. The same amplifier and reference closing a loop around a replica of the clamp, a
+   fortieth of the feed and clamp with the divider, while the clamp shares the replica's
+   gate ``vg``. ``vhold`` is then clamped at once by a follower, and the loop never sees
+   the hold nodes or the reset state. The clamp sits at 1.9 times ``vz``, 1.70 V at
+   ff_hot, 1.73 V at ff_cold and 1.81 V at ss_cold_high, and follows vdd at 1.62 V.
+   ``signoff sim`` of ``line`` gave 1.953 V at ss_cold_high and 1.951 V at ff_hot. The
+   figures at every corner are listed under Crossed corners in the secdl overview.
+
+The ``bias`` testbench (``benches/bias.sp``, run from ``benches/corners/crossed.toml``)
+checks the block alone. It ramps the supply and a mirrored bias current from zero in 1 us,
+steps the bias current by 10 % to disturb the replica loop, and steps 200 uA of load on
+``vhold``. At every corner ``vhold`` reaches its operating point within 2 mV after the ramp
+and the loop settles with no overshoot.
+
+Bias block could stay off at power-up
+-------------------------------------
+
+The first ramp in the ``bias`` testbench left the whole block off. The cascode gate ``vbc``
+is made from the PMOS mirror, whose current needs ``vbc``, so with the bias current source
+saturated at vdd nothing conducted. An NMOS from vdd to ``vbc`` with its gate on ``ibias``
+now lifts ``vbc`` while ``ibias`` sits near vdd, and is held off by the operating ``vbc``
+(0.13 V of reverse gate drive at ff_cold). A 1 um long device made the operating point of
+the ``line`` deck at ss_cold_high log "Dynamic gmin stepping failed" before true gmin
+stepping converged, so the device is 4 um long, which removes the warning.
 
 Warnings in the run logs
 ------------------------
