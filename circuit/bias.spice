@@ -39,7 +39,7 @@ xmcc vss vbc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 
 * hold-node and switch logic rail
 * vhold is clamped to 1.9 times vz, about 1.70 V for the ff process, 1.73 V for tt and
-* 1.81 V for ss at a 1.98 V supply, and follows vdd below that. The smpb edge kicks the hold
+* 1.80 V for ss at a 1.98 V supply, and follows vdd below that. The smpb edge kicks the hold
 * nodes about 0.15 V above it, which must stay within the 1.98 V stress limit at every
 * temperature. vz is an nmos diode at 20 uA/um, near its zero-temperature-coefficient
 * current, so it moves by less than 20 mV from -40 to 85 C.

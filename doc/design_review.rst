@@ -165,7 +165,9 @@ says otherwise.
 
 - R1: ``noise`` at tt gives 297 uV rms against the 400 uV limit.
 - R2, S1 and L4: ``switch_stress`` gave 1.925, 1.716 and 1.951 V at tt, ss_cold and ff_hot
-  from reset release. In a copy of the ff_hot ``line`` deck stopped at 40 ns, where the input
+  from reset release, and 1.928, 1.716 and 1.950 V in ``signoff sim`` runs after ``vhold``
+  was clamped by a follower on a replica loop (see the design failures, under Switch stress
+  at the supply's top when cold). In a copy of the ff_hot ``line`` deck stopped at 40 ns, where the input
   is constant, the first tracks after a reset from leaked hold nodes stayed at the level of
   every later track start, so the reset case adds no stress of its own. Before the ``vhold``
   rail that level was 2.15 V at ff_hot, which is item L4.

@@ -293,9 +293,10 @@ end. Three circuits were tried:
 #. The same amplifier and reference closing a loop around a replica of the clamp, a
    fortieth of the feed and clamp with the divider, while the clamp shares the replica's
    gate ``vg``. ``vhold`` is then clamped at once by a follower, and the loop never sees
-   the hold nodes or the reset state. The clamp sits at 1.9 times ``vz``, 1.70 V at
-   ff_hot, 1.73 V at ff_cold and 1.81 V at ss_cold_high, and follows vdd at 1.62 V.
-   ``signoff sim`` of ``line`` gave 1.953 V at ss_cold_high and 1.951 V at ff_hot. The
+   the hold nodes or the reset state. The clamp sits at 1.9 times ``vz``, and ``signoff
+   sim benches/corners/crossed.toml bias`` gave 1.70 V at ff_hot, 1.73 V at ff_cold and
+   1.80 V at ss_cold_high, with ``vhold`` at vdd at 1.62 V.
+   ``signoff sim`` of ``line`` gave 1.953 V at ss_cold_high and 1.950 V at ff_hot. The
    figures at every corner are listed under Crossed corners in the secdl overview.
 
 The ``bias`` testbench (``benches/bias.sp``, run from ``benches/corners/crossed.toml``)
@@ -323,4 +324,6 @@ of .subckt sky130_fd_sc_hd__buf_2, ignored" comes from the kit's cell library, w
 configuration includes for the ring's drivers and which signoff also supplies, so the two
 copies are identical. Before the ``vhold`` rail, the operating point of the ``sfdr`` and
 ``sfdr_skew`` runs at tt also logged "Dynamic gmin stepping failed", after which true gmin
-stepping converged; it named no device, and it does not appear in the present runs.
+stepping converged; it named no device, and it does not appear in the present runs. It
+returned once with the first start-up device of the bias block (see Bias block could stay
+off at power-up).

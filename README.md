@@ -38,27 +38,30 @@ the cell and a non-overlap generator forms the switch phases.
 
 ## Results
 
-The figures below come from a whole `signoff run signoff/secdl.toml` of the present
-configuration, made on this machine before CI, with every block on transistors and the
+The figures below come from a whole `signoff run signoff/secdl.toml`, made on this machine
+before CI, with every block on transistors and the
 hold array simulated from its Magic extraction (capacitance only); the other blocks are
 schematics with estimated junction and wire loads. The array's own row comes from
 `signoff run signoff/hold_array.toml` on the extracted array alone. The model is not built
-yet. Limits are the specification's; margin is the distance to the limit.
+yet. Limits are the specification's; margin is the distance to the limit. After the `vhold`
+clamp was changed, `line` at all three corners, `sfdr` at tt and ff_hot and `droop` at ff_hot
+were rerun with `signoff sim`, and the table gives those figures, while the other rows are
+from the last whole run.
 
 | row | limit | tt | ss_cold | ff_hot | least margin |
 |---|---|---|---|---|---|
 | function_typ | 0 samples | 0 | | | met |
 | delay | 3 periods | 3 | 3 | 3 | met |
 | sample_order | 0 samples | 0 | 0 | 0 | met |
-| switch_stress | at most 1.98 V | 1.925 V | 1.716 V | 1.951 V | 29 mV |
-| sfdr (0.4 Vpp, bin 31) | at least 50 dBc | 67.84 | 69.24 | 65.37 | 15.4 dB |
+| switch_stress | at most 1.98 V | 1.928 V | 1.716 V | 1.950 V | 30 mV |
+| sfdr (0.4 Vpp, bin 31) | at least 50 dBc | 67.67 | 69.24 | 65.44 | 15.4 dB |
 | sfdr_wide (stretch, 0.6 Vpp) | at least 56 dBc | 68.15 | 69.37 | 65.54 | 9.5 dB |
 | offset (3 sigma, 20 samples) | within 3 mV | -0.88 to 0.61 mV | | | 2.1 mV |
 | gain_spread (3 sigma, 20 samples) | within 0.5 % | -0.130 to 0.015 % | | | 0.37 % |
-| droop (85 C) | at most 0.5 mV | 0.284 | 0.354 | 0.304 | 0.146 mV |
+| droop (85 C) | at most 0.5 mV | 0.284 | 0.354 | 0.309 | 0.146 mV |
 | noise (estimate from `.noise`) | at most 400 uV rms | 297 | | | 103 uV |
-| power | at most 5 mW | 1.76 mW | | | 3.2 mW |
-| power_low (stretch) | at most 3 mW | 1.76 mW | | | 1.2 mW |
+| power | at most 5 mW | 1.84 mW | | | 3.2 mW |
+| power_low (stretch) | at most 3 mW | 1.84 mW | | | 1.2 mW |
 | array_gain_spread (drawn array alone, 3 sigma) | within 0.5 % | 0.021 to 0.033 % | | | 0.47 % |
 | model_agreement | at most 3 dB | not built | | | |
 | logic_bench, logic_reset | 0 | not built | | | |
@@ -67,8 +70,8 @@ yet. Limits are the specification's; margin is the distance to the limit.
 The project's own row `sfdr_skewed_ring` (the `sfdr` row's limit, with the ring outputs
 0, 7, 20 and 13 ps late) gave 66.94, 69.27 and 63.29 dBc at tt, ss_cold and ff_hot. Its goal
 of staying within 1 dB of the unskewed figure is missed at ff_hot by 2.08 dB and stands in
-`signoff/pending`. The `line` bench also prints the gain (0.830, 0.843 and 0.813) and the
-fitted sampling delay after the clock edge (285, 330 and 265 ps). The noise estimate adds
+`signoff/pending`. The `line` bench also prints the gain (0.830, 0.843 and 0.814) and the
+fitted sampling delay after the clock edge (285, 330 and 250 ps). The noise estimate adds
 the read-state output noise integrated to 40 GHz (285 uV), the sampled kT/C of both hold
 capacitors (80 uV) and the share of the reset noise left on the follower gates (28 uV).
 
@@ -87,22 +90,25 @@ The locked corners tie the slow process to low supply and cold, and the fast pro
 high supply and heat. `make crossed` runs `line` and `sfdr` (0.4 Vpp) at the crossings that
 the specification's ranges also allow, with the configuration in
 `benches/corners/crossed.toml`, outside CI. Every figure is from the schematic with the
-extracted hold array.
+extracted hold array. The `line` columns come from `signoff sim benches/corners/crossed.toml
+line --corner CORNER` runs with the `vhold` clamp of the present bias block. The `sfdr`
+column comes from the last `make crossed`, made before that clamp, and was not rerun.
 
 | corner | process | vdd | temp | passives | order_errors | gain | stress_v | power | sfdr |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ss | 1.62 V | 85 C | high | 0 | 0.842 | 1.720 V | 1.53 mW | 69.29 dBc |
-| ss_cold_high | ss | 1.98 V | -40 C | high | 0 | 0.845 | 2.105 V | 1.97 mW | 69.28 dBc |
-| ff_cold | ff | 1.98 V | -40 C | low | 0 | 0.813 | 2.128 V | 1.98 mW | 65.13 dBc |
-| ff_hot_low | ff | 1.62 V | 85 C | low | 0 | 0.812 | 1.734 V | 1.59 mW | 64.91 dBc |
-| ss_cold_fast_passives | ss | 1.62 V | -40 C | low | 0 | 0.813 | 1.729 V | 1.43 mW | 66.90 dBc |
-| ff_hot_slow_passives | ff | 1.98 V | 85 C | high | 0 | 0.843 | 1.934 V | 2.66 mW | 67.35 dBc |
-| sf | sf | 1.8 V | 27 C | typical | 0 | 0.829 | 1.924 V | 1.70 mW | 67.31 dBc |
-| fs | fs | 1.8 V | 27 C | typical | 0 | 0.832 | 1.916 V | 1.87 mW | 68.34 dBc |
+| ss_hot | ss | 1.62 V | 85 C | high | 0 | 0.842 | 1.737 V | 1.54 mW | 69.29 dBc |
+| ss_cold_high | ss | 1.98 V | -40 C | high | 0 | 0.848 | 1.953 V | 2.72 mW | 69.28 dBc |
+| ff_cold | ff | 1.98 V | -40 C | low | 0 | 0.817 | 1.962 V | 2.73 mW | 65.13 dBc |
+| ff_hot_low | ff | 1.62 V | 85 C | low | @ff_hot_low@ | 64.91 dBc |
+| ss_cold_fast_passives | ss | 1.62 V | -40 C | low | @ss_cold_fast_passives@ | 66.90 dBc |
+| ff_hot_slow_passives | ff | 1.98 V | 85 C | high | 0 | 0.845 | 1.933 V | 2.84 mW | 67.35 dBc |
+| sf | sf | 1.8 V | 27 C | typical | 0 | 0.831 | 1.815 V | 2.24 mW | 67.31 dBc |
+| fs | fs | 1.8 V | 27 C | typical | 0 | 0.832 | 1.944 V | 1.82 mW | 68.34 dBc |
 
-Every crossing gave lag 3 and met the SFDR limit, at 64.9 dBc or more. The two cold corners at 1.98 V exceed the 1.98 V stress limit,
-because `vhold` falls below vdd only where thresholds are low; this stands in
-`signoff/pending`.
+Every crossing gives lag 3 and meets the stress limit. Before the clamp, `vhold` sat at vdd
+wherever thresholds were high, and `stress_v` was 2.105 V at ss_cold_high and 2.128 V at
+ff_cold. At those two corners the power rose by 0.75 mW, because the 400 uA feed now runs
+into the clamp, where the old rail sat at vdd and drew almost nothing.
 
 ## Blocks
 
@@ -113,7 +119,7 @@ because `vhold` falls below vdd only where thresholds are low; this stands in
 | read mux | `circuit/read_mux.spice` | transmission gates from each hold node to the follower gates, `gp` to `gn` reset gate |
 | follower | `circuit/follower.spice` | `nfet_01v8_lvt` followers in deep n-well at 160 uA, cascode sinks, 270 fF output MIMs |
 | non-overlap generator | `circuit/nonoverlap.spice` | delay-line gap, latched clamp release, cross-coupled track and read gates per cell, reset from fixed taps |
-| bias | `circuit/bias.spice` | wide-swing cascode mirrors from `ibias`, `vrd` diode, `vhold` and `vlow` rails |
+| bias | `circuit/bias.spice` | wide-swing cascode mirrors from `ibias` with a start-up device, `vrd` diode, `vhold` clamp on a replica loop, `vlow` rail |
 | core | `circuit/secdl_core.spice` | the macro: ring bridges, `buf_2` drivers, the six blocks and estimated wire loads outside the array |
 | ring | `rtl/ring.sv` | four-state one-hot ring, rotating upward from `0001` |
 
@@ -125,9 +131,15 @@ cell that was read opens, `gp` and `gn` are shorted from the tenth to the ninete
 of the delay line, and the next cell's read gate closes after the short. The cell that was
 read is clamped before its input switch closes.
 
-The hold nodes clamp to `vhold`, which sits within 15 mV of vdd at tt and ss_cold and near
-1.80 V at ff_hot, where vdd equals the 1.98 V stress limit. A PMOS feed into a two-diode
-PMOS stack sets it, so it falls only where thresholds are low. `vlow` sits about 20 mV
+The hold nodes clamp to `vhold`. A 400 uA PMOS feed from vdd supplies it and a PMOS
+follower clamps it to 1.9 times `vz`, an NMOS diode biased near its
+zero-temperature-coefficient current, so the clamp level does not rise at the cold end. An
+amplifier sets the follower's gate on a replica of a fortieth of the feed and clamp, and
+never sees `vhold` itself. In the `bias` testbench at 1.98 V, `vhold` sits at 1.70 V (ff,
+85 C), 1.73 V (ff, -40 C) and 1.80 V (ss, -40 C). Where the supply is too low for the
+clamp, `vhold` follows vdd (1.785 V at tt, 1.620 V at ss_cold). The `smpb` edge lifts the hold nodes about 0.15 V above `vhold`, so
+this keeps them inside the 1.98 V stress limit. `vrd` comes from an NMOS diode fed with
+20 uA and is highest with slow devices (0.739 V at ss, -40 C). `vlow` sits about 20 mV
 above vss at rest, from a feed into a poly resistor. The switch logic and the `trk` drivers run between
 `vlow` and `vhold`, so no node kicked by an edge passes a rail by more than the limit
 allows. In the core the hold array's `vdd` pin (its wells and global clamp sources) is tied
@@ -150,7 +162,10 @@ package `secdl_meas`, which reads each output 200 ps before the clock edge.
 | `droop` | dc at plus and minus full scale, clock stopped for three periods twice | `droop_mv` | about 1.5 min |
 | `noise` | `.noise` in the track, read and reset states | `noise_uv` and its parts | under 10 s |
 | `array` | the extracted hold array alone, two levels per cell | `gain_spread_pct` | under 10 s |
+| `bias` | the bias block alone: supply ramp, 1 uA bias step, 200 uA load steps on `vhold` | `vhold_v`, `start_error_mv`, `loop_overshoot_mv`, `dip_mv`, `load_shift_mv` | under 10 s |
 
+The `bias` testbench feeds the bias block alone from a PMOS mirror, with no input or clock,
+and is run from `benches/corners/crossed.toml`, outside CI.
 CPU times were read with `time` on single `signoff sim` runs; they vary with the corner.
 A clean-clone run of `.ci/run` (pytest and `signoff run` on both configurations, with the
 20 mismatch samples and both planted faults) took 24 minutes and 121 CPU minutes on this
