@@ -40,6 +40,7 @@ tolerance: build gds
 crossed: build gds
 	-$(SIGNOFF) sim benches/corners/crossed.toml line
 	-$(SIGNOFF) sim benches/corners/crossed.toml sfdr --at vin_pp=0.4
+	-$(SIGNOFF) sim benches/corners/crossed.toml bias
 
 typ: build gds
 	$(SIGNOFF) sim signoff/secdl.toml line --corner tt

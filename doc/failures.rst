@@ -280,15 +280,16 @@ end. Three circuits were tried:
 
 #. Two stacked NMOS diodes in place of the PMOS stack, sized near their
    zero-temperature-coefficient current. In operating points of the bias block alone their
-   knee was too soft: ``vhold`` fell to 1.55 to 1.59 V at 1.62 V and moved by 60 mV per
-   100 uA of load, so the trial went no further.
+   knee was too soft: ``vhold`` fell to 1.55 to 1.59 V at 1.62 V and moved by 45 to 90 mV
+   per 100 uA of load, so the trial went no further.
 #. A shunt regulator: an amplifier compares ``vhold`` through a resistor divider with an
    NMOS diode (``vz``) and drives a PMOS clamp on ``vhold``. Its loop includes the 9.4 pF
    on ``vhold``, so it had to be slow (about 2 MHz) to be stable. In the ``line`` decks the
    reset state and the ``.ic`` nodes load ``vhold`` down to 1.52 V in the operating point,
    the amplifier output sits at vdd, and it then slews for longer than the whole run while
    ``vhold`` rises to 1.96 V. ``signoff sim benches/corners/crossed.toml line --corner
-   ss_cold_high`` gave 2.104 V (``trk`` at 2.055 V against vss), and ``signoff sim
+   ss_cold_high`` gave 2.104 V (``trk`` at 2.055 V against vss, in a copy of the deck that
+   printed every pair), and ``signoff sim
    signoff/secdl.toml line --corner tt`` 1.934 V.
 #. The same amplifier and reference closing a loop around a replica of the clamp, a
    fortieth of the feed and clamp with the divider, while the clamp shares the replica's
@@ -296,7 +297,7 @@ end. Three circuits were tried:
    the hold nodes or the reset state. The clamp sits at 1.9 times ``vz``, and ``signoff
    sim benches/corners/crossed.toml bias`` gave 1.70 V at ff_hot, 1.73 V at ff_cold and
    1.80 V at ss_cold_high, with ``vhold`` at vdd at 1.62 V.
-   ``signoff sim`` of ``line`` gave 1.953 V at ss_cold_high and 1.950 V at ff_hot. The
+   ``signoff sim`` of ``line`` gave 1.955 V at ss_cold_high and 1.950 V at ff_hot. The
    figures at every corner are listed under Crossed corners in the secdl overview.
 
 The ``bias`` testbench (``benches/bias.sp``, run from ``benches/corners/crossed.toml``)
@@ -314,7 +315,8 @@ saturated at vdd nothing conducted. An NMOS from vdd to ``vbc`` with its gate on
 now lifts ``vbc`` while ``ibias`` sits near vdd, and is held off by the operating ``vbc``
 (0.13 V of reverse gate drive at ff_cold). A 1 um long device made the operating point of
 the ``line`` deck at ss_cold_high log "Dynamic gmin stepping failed" before true gmin
-stepping converged, so the device is 4 um long, which removes the warning.
+stepping converged, so the device is 4 um long. The ``line`` run at ss_cold_high then
+logged no such warning and gave 1.955 V against 1.953 V with the short device.
 
 Warnings in the run logs
 ------------------------
