@@ -38,6 +38,10 @@ xbias ibias vbn vbc vrd vhold vlow vdd 0 bias
 xload_p out_p 0 adder_load
 xload_n out_n 0 adder_load
 
+* noiseless sum of the two held voltages
+etrack_p track_side 0 hp0 xp0 1
+etrack_n track_diff track_side hn0 xn0 -1
+
 * dc levels of floating nodes
 vgate glevel 0 1.4
 rgp gp glevel 1e12 noisy=0
@@ -54,10 +58,15 @@ set num_threads=1
 op
 set supply = $&v(vdd)
 
-* track: noise across one hold capacitor, both sides count
-noise v(hp0,xp0) vin_p dec 20 1k 40g
-let value = sqrt(2)*onoise_total*1e6
+* track: noise of the differential charge, (hp0 - xp0) - (hn0 - xn0)
+* Both sides clamp to the one vhold rail, whose own noise is common to them and cancels
+* here. One side alone is printed as well.
+noise v(track_diff) vin_p dec 20 1k 40g
+let value = onoise_total*1e6
 set track_uv = $&value
+noise v(hp0,xp0) vin_p dec 20 1k 40g
+let value = onoise_total*1e6
+set track_side_uv = $&value
 
 * read: cell 0 on the follower, output noise
 alter vtrk dc = 0
@@ -83,6 +92,7 @@ set reset_uv = $&value
 let reset_share_uv = 2*1.380649e-23*300.15/($reset_uv*1e-6*1e-12)*1e6
 let noise_uv = sqrt($read_uv^2 + $track_uv^2 + reset_share_uv^2)
 echo "track_uv = $track_uv"
+echo "track_side_uv = $track_side_uv"
 echo "read_uv = $read_uv"
 echo "reset_uv = $reset_uv"
 echo "reset_share_uv = $&reset_share_uv"

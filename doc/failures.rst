@@ -360,6 +360,22 @@ the ``line`` deck at ss_cold_high log "Dynamic gmin stepping failed" before true
 stepping converged, so the device is 4 um long. The ``line`` run at ss_cold_high then
 logged no such warning and gave 1.955 V against 1.953 V with the short device.
 
+Noise bench counted the common vhold noise twice
+-----------------------------------------------
+
+The ``noise`` bench took the track-state figure as the noise across one hold capacitor
+times the square root of two, which holds only while the two sides' noise sources are
+independent. With the ``vhold`` clamp both sides clamp to a rail whose own noise is common
+to them, and the whole ``signoff run`` gave ``noise_uv`` 816.66 uV at tt, of which the
+track state gave 764.79 uV. In a copy of that deck ``vhold`` carried 538 uV and the clamp
+gate ``vg`` 2.73 mV of noise, and the differential held charge, (hp0 - xp0) - (hn0 - xn0)
+summed by noiseless controlled sources, only 78.9 uV. The bench now takes that
+differential figure and prints one side as ``track_side_uv``. ``signoff sim`` at tt gives
+78.92 uV for the track state and 297.05 uV in all. With the earlier bias block (two-diode
+``vhold``) the new method gave 79.08 uV, against 79.88 uV from one side times the square
+root of two. The common noise on the hold nodes, 540 uV on each side at tt, reaches the
+differential output only through mismatch between the sides.
+
 Warnings in the run logs
 ------------------------
 
