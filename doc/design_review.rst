@@ -111,7 +111,8 @@ figure is still unmet at some corner stands in ``signoff/pending``.
        cell, so each cell kept its own share of the previous sample. Cell gains differed by
        0.3 to 0.6 % with no mismatch.
      - degrades SFDR and gain spread
-     - The reset starts and ends at fixed taps of the delay line; the NOR only guards it.
+     - The reset starts and ends at fixed taps of the delay line (l12 and l19), late
+       enough that the NOR, which only guards it, has settled at every corner.
      - ``mismatch`` without mismatch, ``sfdr`` at every corner, carry-over per cell on
        ``line`` at every corner
    * - L3
@@ -164,42 +165,51 @@ The runs named here are one whole ``signoff run`` of the present configuration, 
 hold array extracted from its layout and every other block on the schematic, unless a line
 says otherwise.
 
-- R1: ``noise`` at tt gives 297 uV rms against the 400 uV limit.
-- R2, S1 and L4: ``switch_stress`` gave 1.925, 1.716 and 1.951 V at tt, ss_cold and ff_hot
-  from reset release, and 1.928, 1.716 and 1.950 V in ``signoff sim`` runs after ``vhold``
-  was clamped by a follower on a replica loop (see the design failures, under Switch stress
-  at the supply's top when cold). In a copy of the ff_hot ``line`` deck stopped at 40 ns, where the input
-  is constant, the first tracks after a reset from leaked hold nodes stayed at the level of
-  every later track start, so the reset case adds no stress of its own. Before the ``vhold``
-  rail that level was 2.15 V at ff_hot, which is item L4.
-- R3: the skewed copy gave 66.94, 69.27 and 63.29 dBc against 67.84, 69.24 and 65.37 dBc
-  unskewed. The 2.08 dB at ff_hot misses the 1 dB goal, which stands in ``signoff/pending``.
-  On the schematic, with the latched clamp release, the difference was 0.12 dB at ff_hot;
-  before it, 20 dB.
+- R1: ``noise`` at tt gives 297 uV rms against the 400 uV limit, in a ``signoff sim`` run
+  after the bench was made to take the differential held charge in the track state (see
+  the design failures, under Noise bench counted the common vhold noise twice). The whole
+  run, with the earlier bench, gave 816.66 uV.
+- R2, S1 and L4: ``switch_stress`` gave 1.909, 1.720 and 1.950 V at tt, ss_cold and ff_hot
+  from reset release, with ``vhold`` clamped by a follower on a replica loop (see the
+  design failures, under Switch stress at the supply's top when cold). In a copy of the
+  ff_hot ``line`` deck stopped at 40 ns, where the input is constant, the first tracks
+  after a reset from leaked hold nodes stayed at the level of every later track start, so
+  the reset case adds no stress of its own. That copy was run on an earlier line, with the
+  first drawn array and the two-diode ``vhold``. Before the ``vhold`` rail that level was
+  2.15 V at ff_hot, which is item L4.
+- R3: the skewed copy gave 74.47, 78.44 and 73.40 dBc against 76.52, 77.45 and 74.28 dBc
+  unskewed. The goal compares the worst figures and is met at 0.88 dB. At tt alone the
+  skewed figure is 2.05 dB lower. On the first drawn array the worst figures differed by
+  2.08 dB, and on the schematic array, with the latched clamp release, by 0.12 dB; before
+  the latch, by 20 dB.
 - R4, R9, L3 and L7: ``sample_order`` and ``delay`` met at every corner, with fitted
-  sampling delays of 285, 330 and 265 ps after the clock edge. In a ``signoff sim`` run of
+  sampling delays of 310, 345 and 285 ps after the clock edge. In a ``signoff sim`` run of
   ``line`` at ss_cold on the schematic, a full-scale step was read out by every cell within
   0.79 mV.
 - R5: ``delay`` gave 3 periods at every corner.
 - R6 and L5: ``make tolerance`` reran ``sfdr`` at tt with ``reltol=1e-4`` against the
-  ``reltol=1e-3`` runs of ``signoff sim``: 67.89 against 67.84 dBc at 0.4 Vpp and 67.92
-  against 68.15 dBc at 0.6 Vpp, so the figure moves by 0.05 and 0.23 dB, within the 0.5 dB
-  that the plan allows. A run at the tight tolerance took about 15 CPU minutes.
-- R7: a clean-clone run of ``.ci/run`` took 121 CPU minutes (24 minutes on 8 cores, part
-  of it shared) with every bench, 20 mismatch samples and both planted faults.
-- R8: ``droop`` gave 0.284, 0.354 and 0.304 mV at 85 C. The gap from the clock edge to the
-  new read was not measured on the present generator.
-- L1 and L2: ``sfdr`` gave 67.84, 69.24 and 65.37 dBc at 0.4 Vpp, limited by interleaving
-  spurs from the drawn array's systematic cell gain differences (up to 0.1 %). On the
-  schematic it gave 74 to 79 dBc.
+  ``reltol=1e-3`` runs of ``signoff sim``: 76.33 against 76.52 dBc at 0.4 Vpp and 73.17
+  against 73.67 dBc at 0.6 Vpp, so the figure moves by 0.19 and 0.50 dB, the second at the
+  0.5 dB that the plan allows. The earlier line gave 0.05 and 0.23 dB. The two runs of
+  ``make tolerance`` took 28.6 minutes and 48 CPU minutes together on a shared machine.
+- R7: the clean-clone run of ``.ci/run`` is recorded in the secdl overview, under Use.
+- R8: ``droop`` gave 0.123, 0.232 and 0.126 mV at 85 C. In 100 ns copies of the ``sfdr``
+  decks that wrote the generator's nodes, the next read gate rose 1.20 ns after the clock
+  edge at tt, 1.81 to 1.83 ns at ss_cold and 0.90 ns at ff_hot, later than the plan's 0.6
+  and 1.0 ns, and every row that depends on the read still holds.
+- L1 and L2: ``sfdr`` gave 76.52, 77.45 and 74.28 dBc at 0.4 Vpp, limited by interleaving
+  spurs at bins 15 and 17. A sine fit per cell puts the gains within 0.023 % of their mean.
+  The first drawn array gave 67.84, 69.24 and 65.37 dBc, and the array's schematic 74 to
+  79 dBc.
+- L2, reset timing: in the same 100 ns copies ``rst`` rose 631 to 633, 940 to 946 and 477
+  to 480 ps after the clock edge at tt, ss_cold and ff_hot whichever read had ended, and
+  ``all_off`` at least 90, 168 and 56 ps before the l12 tap that starts it.
 - L2, carry-over: the aim is that every cell keeps the same share of the previous output
   sample, within 0.1 % of that sample. The ``line`` post script fits each cell's share
   beside its gain and its share of its own previous sample, with the sampling delay fitted
-  again (265, 335 and 225 ps at tt, ss_cold and ff_hot). The figures below come from ``signoff sim`` runs of ``line``
-  at each corner, one at a time, on the schematic with the extracted hold array and with
-  the steps at 200, 210, 215, 225, 230 and 235 ns. They are in percent of the previous
-  sample, and the standard error from the fit residuals follows each cell's figure in
-  parentheses.
+  again (275, 340 and 220 ps at tt, ss_cold and ff_hot). The figures are in percent of the
+  previous sample, and the standard error from the fit residuals follows each cell's
+  figure in parentheses.
 
   .. list-table::
      :header-rows: 1
@@ -212,38 +222,40 @@ says otherwise.
        - ``carry_over_pct``
        - ``carry_over_spread_pct``
      * - tt
-       - -0.597 (0.046)
-       - -0.423 (0.049)
-       - -0.482 (0.029)
-       - -0.420 (0.057)
-       - -0.481
-       - 0.177
+       - -0.861 (0.020)
+       - -0.834 (0.038)
+       - -0.808 (0.024)
+       - -0.819 (0.058)
+       - -0.830
+       - 0.052
      * - ss_cold
-       - -0.307 (0.048)
-       - -0.049 (0.068)
-       - -0.137 (0.029)
-       - -0.044 (0.060)
-       - -0.135
-       - 0.263
+       - -0.392 (0.023)
+       - -0.278 (0.068)
+       - -0.301 (0.023)
+       - -0.243 (0.062)
+       - -0.304
+       - 0.148
      * - ff_hot
-       - -1.032 (0.043)
-       - -0.893 (0.031)
-       - -0.981 (0.039)
-       - -0.845 (0.050)
-       - -0.938
-       - 0.187
+       - -1.527 (0.015)
+       - -1.507 (0.032)
+       - -1.476 (0.016)
+       - -1.485 (0.052)
+       - -1.499
+       - 0.051
 
-  The spread exceeds the 0.1 % aim at every corner, by about one standard error of the
-  difference at tt and ff_hot and by about two at ss_cold, and cell 0 keeps the largest
-  share at each corner. The common share is a linear term and adds no spur, while at bin 31
-  each cell's difference from the mean acts as a gain difference.
-  Each cell also keeps 0.0 to 0.15 % of its own previous sample at tt and ff_hot and 0.29 to
-  0.46 % at ss_cold, which a fit without that term reads as carry-over. Before the steps
-  were moved, ``line`` had only the steps at 215 and 235 ns, which both fall on cell 0, and
-  the fit refuses that record. The moved steps leave ``stress_v``, ``order_errors``,
-  ``lag_periods`` and ``sampling_delay_ps`` as they were at every corner and ``power_mw``
-  as it was at tt. They raise ``gain`` by up to 0.3 % (0.8313, 0.8432 and 0.8153), because
-  the samples after a sign change are read out larger.
+  The aim is met at tt and ff_hot and missed at ss_cold, where cell 0 keeps the largest
+  share, so the row ``carry_over_spread_ss_cold`` stands in ``signoff/pending``. The common
+  share is a linear term and adds no spur, while at bin 31 each cell's difference from the
+  mean acts as a gain difference. Each cell also keeps up to 0.06 % of its own previous
+  sample at tt and ff_hot and 0.28 to 0.40 % at ss_cold, which a fit without that term
+  reads as carry-over. Before the reset start moved from l10 to l12, ``signoff sim`` runs of
+  ``line`` on the first drawn array gave spreads of 0.177, 0.263 and 0.187 %. The ``line``
+  steps were moved to 200, 210, 215, 225, 230 and 235 ns for this fit, because the earlier
+  steps at 215 and 235 ns both fall on cell 0 and the fit refuses that record. The moved
+  steps left ``stress_v``, ``order_errors``, ``lag_periods`` and ``sampling_delay_ps`` as
+  they were at every corner and ``power_mw`` as it was at tt, and raised ``gain`` by up to
+  0.3 %, because the samples after a sign change are read out larger. With order errors the
+  post script leaves the fit out and says so, as in the crossed-read fault.
 - L3a: the droop deck now steps its input a whole rotation before the reference read-outs.
 - L6: outputs are read 200 ps before the clock edge, and the known-answer tests cover both
   the read instant and the fitted sampling delay.
