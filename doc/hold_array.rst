@@ -125,9 +125,11 @@ Effect on the line
 In the line the array's ``vdd`` pin, which carries its n-wells, the global clamp sources and
 the upper dummies, is tied to the ``vhold`` rail of the bias block. With the extracted array
 in place of the schematic and its estimated plate and wire loads, the cell gain fell from
-0.889 to 0.830 at tt, because each hold node carries about 85 fF of real wiring (129 fF less
-the overlap counted through capm) where the schematic assumed 6 fF, and each x node about
-96 fF where it assumed 13 fF.
+0.889 to 0.830 at tt with the first drawn array, because each hold node carried about 85 fF
+of real wiring (129 fF less the overlap counted through capm) where the schematic assumed
+6 fF, and each x node about 96 fF where it assumed 13 fF. The shields of the present array
+add about 9 fF to each h node and 10 fF to each x node, and the whole ``signoff run`` gives
+a gain of 0.823 at tt.
 
 At ss_cold the standard read switch then failed. ``vrd`` is 0.748 V there, so the switch had
 about 0.1 V of gate overdrive, and x was still up to 73 mV above ``vrd`` when the read ended
@@ -137,7 +139,10 @@ order error and a gain of 0.843. A trial with the standard device at twice the w
 order errors and a gain of 0.715. In hold the gate sits at 0 V and the source at ``vrd``,
 so the switch is held off by minus ``vrd``.
 
-The line's own figures on the extracted array are listed under Results in the secdl overview. The
-drawn array adds a systematic cell-to-cell gain difference of up to 0.1 % in the line
-(against 0.03 % in the ``array`` bench, whose phases are ideal), which sets the interleaving
-spurs of the ``sfdr`` bench.
+The line's own figures on the extracted array are listed under Results in the secdl
+overview. With the present array a sine fit per cell of the ``sfdr`` records puts the cell
+gains within 0.023 % of their mean at every corner, and the SFDR left by the interleaving
+spurs is at least 74.3 dBc (ff_hot). The first drawn array, whose cells met different
+neighbours, gave gain differences of up to 0.1 % and 65.4 dBc at ff_hot. Part of that came
+from the reset timing of the read path, which was mended at the same time (see the design
+failures, under Reset start still followed all_off at ff_hot).
