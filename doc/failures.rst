@@ -144,7 +144,9 @@ nineteenth stages), and the NOR only keeps it off while a read gate is still on.
 cell now keeps the same share, about -0.6 % at tt, so a read-out that follows one of the
 opposite sign is 1.2 % larger. In the ``line`` run at tt a full-scale step is read out
 3.6 mV larger by the first cell after the sign change than by the others for this reason.
-This common share is a linear term and adds no spur.
+This common share is a linear term and adds no spur. A fit of each cell's share, added
+later to the ``line`` post script, found the shares still 0.18 to 0.26 % apart on the
+first drawn array (see Reset start still followed all_off at ff_hot).
 
 Input switch turned on late at ss_cold
 --------------------------------------
@@ -259,7 +261,12 @@ alternate h and x at 3 um. A second trial put a vss shield between every two of 
 lines, which made every cross-coupling 0.62 to 0.66 fF, but ``signoff sim`` at ff_hot then
 gave 63.64 dBc unskewed and 61.92 dBc skewed, with the same pattern of cell gains (the cell
 that samples second 0.1 % high), so that trial was not kept either. The cause of the cell
-gain pattern is not found, and the goal stands in ``signoff/pending``.
+gain pattern was not found then. Two faults set it, and both are mended: the cells met
+different neighbours in the drawn array (see Array cells met different neighbours) and
+the reset start still followed ``all_off`` at ff_hot (see Reset start still followed
+all_off at ff_hot). The whole ``signoff run`` after both repairs gave 73.40 dBc skewed
+against 74.28 dBc at ff_hot, so the goal, which compares the worst figures, is met at
+0.88 dB. At tt the skewed figure is still 2.05 dB lower (74.47 against 76.52 dBc).
 
 Array cells met different neighbours
 ------------------------------------
@@ -290,7 +297,8 @@ shield buses).
 A sine fit per cell of that run shows gains of +0.080, +0.039, -0.056 and -0.063 % in the
 order the cells are read and timing within 0.13 ps. The same deck with every capacitance
 of the new array replaced by its mean over the four cells gave 69.34 dBc and the same
-pattern at nine tenths of the size, so the drawn array is no longer its main source.
+pattern at nine tenths of the size, so the drawn array is no longer its main source. The
+rest came from the reset timing, described next.
 
 Reset start still followed all_off at ff_hot
 --------------------------------------------
@@ -302,6 +310,10 @@ depending on which read had just ended, and the nand still moved the start of ``
 425 to 439 ps with it. The pulse now starts at l12. In the same copy ``rst`` then rose 477
 to 480 ps after the edge for every cell, and ``signoff sim`` at ff_hot and 0.4 Vpp gave
 73.88 dBc, against 66.97 dBc with l10, with the per-cell gains within +0.028 and -0.025 %.
+The whole ``signoff run`` then gave carry-over spreads of 0.052 % at tt and 0.051 % at
+ff_hot. At ss_cold, where ``all_off`` rises 168 ps before the tap, cell 0 still keeps
+0.148 % more of the previous sample than cell 3. That is outside the 0.1 % aim of the
+design review, and it is listed in ``signoff/pending`` because its cause is not found.
 
 Switch stress at the supply's top when cold
 -------------------------------------------
