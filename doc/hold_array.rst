@@ -74,7 +74,7 @@ bpb (each)         58.3 to 58.5 fF               45.9 to 46.7 fF to vss
 rd (each)          54.9 to 55.4 fF               49.2 to 50.1 fF to vss
 =================  ============================  ==================================
 
-Each h node also shows 43.6 fF to its own x node. Most of it is Magic's metal4 to metal3
+Of each h and x total, 43.6 fF lies between the two plates of the capacitor. Most of it is Magic's metal4 to metal3
 overlap capacitance counted straight through the capm plate, which in silicon shields the
 two, so the extracted netlist overstates each capacitor by about 4 % and the cell gain by
 about 0.5 %, equally in every cell. No two nodes of different cells share more than
