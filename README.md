@@ -94,27 +94,30 @@ Rows not met, and every part not built yet, are listed with their reasons in
 
 The locked corners tie the slow process to low supply and cold, and the fast process to
 high supply and heat. `make crossed` runs `line` and `sfdr` (0.4 Vpp) at the crossings that
-the specification's ranges also allow, with the configuration in
-`benches/corners/crossed.toml`, outside CI. Every figure is from the schematic with the
-extracted hold array. The `line` columns come from `signoff sim benches/corners/crossed.toml
-line --corner CORNER` runs with the `vhold` clamp of the present bias block. The `sfdr`
-column comes from the last `make crossed`, made before that clamp, and was not rerun.
+the specification's ranges also allow, and the `bias` testbench at every corner, with the
+configuration in `benches/corners/crossed.toml`, outside CI. Every figure below is from
+the last `make crossed` (30.7 minutes and 173 CPU minutes on this machine), on the schematic
+with the extracted hold array.
 
-| corner | process | vdd | temp | passives | order_errors | gain | stress_v | power | sfdr |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ss | 1.62 V | 85 C | high | 0 | 0.842 | 1.737 V | 1.54 mW | 69.29 dBc |
-| ss_cold_high | ss | 1.98 V | -40 C | high | 0 | 0.848 | 1.955 V | 2.72 mW | 69.28 dBc |
-| ff_cold | ff | 1.98 V | -40 C | low | 0 | 0.817 | 1.962 V | 2.73 mW | 65.13 dBc |
-| ff_hot_low | ff | 1.62 V | 85 C | low | 0 | 0.811 | 1.759 V | 1.55 mW | 64.91 dBc |
-| ss_cold_fast_passives | ss | 1.62 V | -40 C | low | 0 | 0.813 | 1.729 V | 1.52 mW | 66.90 dBc |
-| ff_hot_slow_passives | ff | 1.98 V | 85 C | high | 0 | 0.845 | 1.933 V | 2.84 mW | 67.35 dBc |
-| sf | sf | 1.8 V | 27 C | typical | 0 | 0.831 | 1.815 V | 2.24 mW | 67.31 dBc |
-| fs | fs | 1.8 V | 27 C | typical | 0 | 0.832 | 1.944 V | 1.82 mW | 68.34 dBc |
+| corner | process | vdd | temp | passives | order_errors | gain | stress_v | power | carry-over spread | sfdr |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | ss | 1.62 V | 85 C | high | 0 | 0.836 | 1.720 V | 1.55 mW | 0.146 % | 76.69 dBc |
+| ss_cold_high | ss | 1.98 V | -40 C | high | 0 | 0.842 | 1.954 V | 2.74 mW | 0.086 % | 76.39 dBc |
+| ff_cold | ff | 1.98 V | -40 C | low | 0 | 0.811 | 1.961 V | 2.74 mW | 0.070 % | 75.56 dBc |
+| ff_hot_low | ff | 1.62 V | 85 C | low | 0 | 0.803 | 1.738 V | 1.56 mW | 0.112 % | 74.42 dBc |
+| ss_cold_fast_passives | ss | 1.62 V | -40 C | low | 0 | 0.805 | 1.733 V | 1.53 mW | 0.136 % | 77.65 dBc |
+| ff_hot_slow_passives | ff | 1.98 V | 85 C | high | 0 | 0.840 | 1.932 V | 2.86 mW | 0.062 % | 76.03 dBc |
+| sf | sf | 1.8 V | 27 C | typical | 0 | 0.824 | 1.804 V | 2.25 mW | 0.062 % | 76.09 dBc |
+| fs | fs | 1.8 V | 27 C | typical | 0 | 0.825 | 1.929 V | 1.83 mW | 0.047 % | 76.46 dBc |
 
-Every crossing gives lag 3 and meets the stress limit. Before the clamp, `vhold` sat at vdd
-wherever thresholds were high, and `stress_v` was 2.105 V at ss_cold_high and 2.128 V at
-ff_cold. At those two corners the power rose by 0.75 mW, because the 400 uA feed now runs
-into the clamp, where the old rail sat at vdd and drew almost nothing.
+Every crossing gives lag 3 and meets the stress limit. Before the `vhold` clamp, `vhold`
+sat at vdd wherever thresholds were high, and `stress_v` was 2.105 V at ss_cold_high and
+2.128 V at ff_cold. At those two corners the power rose by 0.75 mW, because the 400 uA feed
+now runs into the clamp, where the old rail sat at vdd and drew almost nothing. The cells'
+shares of the previous output differ by more than 0.1 % at every corner with a 1.62 V
+supply, which is listed with the ss_cold figure in `signoff/pending`. The `bias` testbench
+gives `vhold` at 1.785 V (tt), 1.620 V (ss_cold) and 1.700 V (ff_hot), and at 1.70 to 1.80 V
+wherever the supply is 1.98 V.
 
 ## Blocks
 
