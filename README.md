@@ -116,7 +116,7 @@ sat at vdd wherever thresholds were high, and `stress_v` was 2.105 V at ss_cold_
 now runs into the clamp, where the old rail sat at vdd and drew almost nothing. The cells'
 shares of the previous output differ by more than 0.1 % at every corner with a 1.62 V
 supply, which is listed with the ss_cold figure in `signoff/pending`. The `bias` testbench
-gives `vhold` at 1.785 V (tt), 1.620 V (ss_cold) and 1.700 V (ff_hot), and at 1.70 to 1.80 V
+gives `vhold` at 1.785 V (tt), 1.620 V (ss_cold) and 1.700 V (ff_hot), and at 1.68 to 1.80 V
 wherever the supply is 1.98 V.
 
 ## Blocks
