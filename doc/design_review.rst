@@ -192,7 +192,9 @@ says otherwise.
   against 73.67 dBc at 0.6 Vpp, so the figure moves by 0.19 and 0.50 dB, the second at the
   0.5 dB that the plan allows. The earlier line gave 0.05 and 0.23 dB. The two runs of
   ``make tolerance`` took 28.6 minutes and 48 CPU minutes together on a shared machine.
-- R7: the clean-clone run of ``.ci/run`` is recorded in the secdl overview, under Use.
+- R7: a clean-clone run of ``.ci/run`` took 35.1 minutes and 183.6 CPU minutes on 8 cores
+  (recorded in the secdl overview, under CI), above the aim of 150 CPU minutes, which
+  stands in ``signoff/pending``.
 - R8: ``droop`` gave 0.123, 0.232 and 0.126 mV at 85 C. In 100 ns copies of the ``sfdr``
   decks that wrote the generator's nodes, the next read gate rose 1.20 ns after the clock
   edge at tt, 1.81 to 1.83 ns at ss_cold and 0.90 ns at ff_hot, later than the plan's 0.6

@@ -164,22 +164,21 @@ package `secdl_meas`, which reads each output 200 ps before the clock edge.
 
 | bench | stimulus | figures | CPU time per run |
 |---|---|---|---|
-| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `sampling_delay_ps`, `stress_v`, `power_mw`, `carry_over_pct`, `carry_over_spread_pct` | 2.0 to 3.3 min |
-| `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin` | 3 to 7 min |
-| `sfdr_skew` | as `sfdr`, ring outputs 7, 20 and 13 ps late | as `sfdr` | 3.5 to 4.5 min |
-| `mismatch` | two dc levels, each cell's second sample of each counted, 109 ns | `offset_mv`, `gain_spread_pct` | about 2 min |
-| `droop` | dc at plus and minus full scale, clock stopped for three periods twice | `droop_mv` | about 1.5 min |
+| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `sampling_delay_ps`, `stress_v`, `power_mw`, `carry_over_pct`, `carry_over_spread_pct` | 6.3 min |
+| `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin` | 8.3 min |
+| `sfdr_skew` | as `sfdr`, ring outputs 7, 20 and 13 ps late | as `sfdr` | 8.5 min |
+| `mismatch` | two dc levels, each cell's second sample of each counted, 109 ns | `offset_mv`, `gain_spread_pct` | 2.7 min a sample |
+| `droop` | dc at plus and minus full scale, clock stopped for three periods twice | `droop_mv` | 4.3 min |
 | `noise` | `.noise` in the track, read and reset states, the track state as the differential held charge | `noise_uv` and its parts | under 10 s |
 | `array` | the extracted hold array alone, two levels per cell | `gain_spread_pct` | under 10 s |
 | `bias` | the bias block alone: supply ramp, 1 uA bias step, 200 uA load steps on `vhold` | `vhold_v`, `start_error_mv`, `loop_overshoot_mv`, `dip_mv`, `load_shift_mv` | under 10 s |
 
 The `bias` testbench feeds the bias block alone from a PMOS mirror, with no input or clock,
 and is run by `make crossed`, outside CI.
-CPU times were read with `time` on single `signoff sim` runs; they vary with the corner.
-A clean-clone run of `.ci/run` (pytest and `signoff run` on both configurations, with the
-20 mismatch samples and both planted faults) took 24 minutes and 121 CPU minutes on this
-8-core machine, part of it shared with other simulations. A 2-core machine needs about an
-hour.
+CPU times were read with `time` on `signoff sim` runs at tt, six of them at once on this
+8-core machine (`sfdr` at 0.4 Vpp, `droop` at 85 C, `mismatch` with two samples); they vary
+with the corner.
+A whole clean-clone run of `.ci/run` is timed under CI below.
 
 `stress_v` is the largest gate-source or gate-drain voltage of every device in the eight
 bootstrap switches and every device on x and h, from reset release on. The `line` deck
@@ -217,6 +216,8 @@ make typ     # the whole line at typical with a ramp and a sine, delayed samples
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
+`make typ` took 7.4 CPU minutes in a clean clone, while a CI run shared the machine.
+
 | target | what it does |
 |---|---|
 | `make build` | compiles the ring for ngspice's `d_cosim` with `ngspice vlnggen` (Verilator) |
@@ -237,5 +238,10 @@ the whole line is SIGNOFF OPEN.
 `.ci/run` installs what it uses (make, g++ and perl from Debian, numpy and pytest from
 PyPI), checks that ngspice, Verilator, Magic and `signoff` are present, and calls
 `make test`. The measurement package uses numpy only, so scipy is not installed. Its last
-clean-clone run ended with SIGNOFF PASS for the hold array and SIGNOFF OPEN for the line,
-whose open items are the ones in `signoff/pending`.
+clean-clone run, with an empty HOME and CI=true, ended with SIGNOFF PASS for the hold array
+and SIGNOFF OPEN for the line, whose open items are the ones in `signoff/pending`, and
+exited with 0. It took 35.1 minutes and 183.6 CPU minutes on this 8-core machine (pytest,
+both configurations with the 20 mismatch samples and both planted faults), while a
+`make typ` in another clone shared the machine. That is above the aim of 150 CPU minutes
+for the whole run, and a 2-core machine would need about 95 minutes. The overrun is listed
+in `signoff/pending`.
