@@ -77,10 +77,7 @@ def _usable(record, max_delay):
     return record._replace(edges=record.edges[:usable], y=record.y[:usable])
 
 
-def sampling_delay(record, discard=8, max_delay=MAX_SAMPLING_DELAY, step=DELAY_STEP):
-    """Effective sampling instant after the clock edge, 0 to max_delay: the delay at which the
-    input best fits the output, with the lag fitted at every trial delay. Records whose last
-    edges leave no room for max_delay are shortened to the edges that do."""
+def _best_delay(record, fit, result, max_delay, step):
     if max_delay < 0 or step <= 0:
         raise MeasurementError("max_delay must not be negative and step must be positive")
     shortened = _usable(record, max_delay)
@@ -88,25 +85,24 @@ def sampling_delay(record, discard=8, max_delay=MAX_SAMPLING_DELAY, step=DELAY_S
     best = None
     for delay in np.arange(0.0, max_delay + step / 2, step):
         u = input_at(shortened, delay)
-        fit = lag_periods(u, shortened.y, discard=discard)
-        if best is None or fit.residual < best.fit.residual:
-            best = DelayFit(float(delay), u, shortened.y, fit)
+        trial = fit(u, shortened.y)
+        if best is None or trial.residual < best.fit.residual:
+            best = result(float(delay), u, shortened.y, trial)
     return best
+
+
+def sampling_delay(record, discard=8, max_delay=MAX_SAMPLING_DELAY, step=DELAY_STEP):
+    """Effective sampling instant after the clock edge, 0 to max_delay: the delay at which the
+    input best fits the output, with the lag fitted at every trial delay. Records whose last
+    edges leave no room for max_delay are shortened to the edges that do."""
+    return _best_delay(record, lambda u, y: lag_periods(u, y, discard=discard), DelayFit,
+                       max_delay, step)
 
 
 def carry_over(record, discard=8, lag=3, max_delay=MAX_SAMPLING_DELAY, step=DELAY_STEP):
     """Per-cell carry-over and gain from carry_fit, with the sampling delay fitted together
     with them. Edges are shortened as in sampling_delay."""
-    if max_delay < 0 or step <= 0:
-        raise MeasurementError("max_delay must not be negative and step must be positive")
-    shortened = _usable(record, max_delay)
-
     # on a smooth input a carry-over c reads like a sampling instant -c periods later, so a
     # delay fitted without the carry term takes up part of it
-    best = None
-    for delay in np.arange(0.0, max_delay + step / 2, step):
-        u = input_at(shortened, delay)
-        fit = carry_fit(u, shortened.y, discard=discard, lag=lag)
-        if best is None or fit.residual < best.fit.residual:
-            best = CarryDelayFit(float(delay), u, shortened.y, fit)
-    return best
+    return _best_delay(record, lambda u, y: carry_fit(u, y, discard=discard, lag=lag),
+                       CarryDelayFit, max_delay, step)
