@@ -398,4 +398,11 @@ copies are identical. Before the ``vhold`` rail, the operating point of the ``sf
 ``sfdr_skew`` runs at tt also logged "Dynamic gmin stepping failed", after which true gmin
 stepping converged; it named no device, and it does not appear in the present runs. It
 returned once with the first start-up device of the bias block (see Bias block could stay
-off at power-up).
+off at power-up). With the present bias block it appears in the operating points
+of ``make crossed`` at ff_cold (``line`` and ``sfdr``) and of the ``bias`` testbench at
+ss_cold and ss_cold_fast_passives, and at none of the locked corners of CI. In every case
+true gmin stepping converged, and the operating point it found is the normal one: ``vhold``
+at vdd (1.620 V) with no start-up error in the ``bias`` testbench, and lag 3, no order
+error and the stress, gain and SFDR of the neighbouring corners in the ff_cold ``line``
+and ``sfdr`` runs. The warning names no device, and its cause in the replica loop has not
+been traced.
