@@ -47,7 +47,7 @@ xmpz vz pb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.1
 xmz vz vz vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcz vss vz vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* clamp replica, a fortieth of the vhold feed and clamp
+* clamp replica, a twentieth of the vhold feed into a fortieth of the clamp
 * The loop sets vg on the replica and never sees vhold, so it is not slewed by the hold
 * nodes' load steps or by the reset state, and the clamp acts at once as a follower.
 xmpq vrep pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -84,7 +84,7 @@ xmla na na vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmlb vg na vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* vhold feed and clamp, 40 times the replica
+* vhold feed and clamp, 20 and 40 times the replica
 xmph vhold pb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 xmsh vss vg vhold vhold sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 

@@ -346,7 +346,8 @@ end. Three circuits were tried:
    printed every pair), and ``signoff sim
    signoff/secdl.toml line --corner tt`` 1.934 V.
 #. The same amplifier and reference closing a loop around a replica of the clamp, a
-   fortieth of the feed and clamp with the divider, while the clamp shares the replica's
+   twentieth of the feed into a fortieth of the clamp, with the divider, while the clamp
+   shares the replica's
    gate ``vg``. ``vhold`` is then clamped at once by a follower, and the loop never sees
    the hold nodes or the reset state. The clamp sits at 1.9 times ``vz``, and ``signoff
    sim benches/corners/crossed.toml bias`` gave 1.70 V at ff_hot, 1.73 V at ff_cold and

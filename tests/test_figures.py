@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from line_stimulus import LINE_STEPS, line_level
 
 from secdl_meas import MeasurementError, carry_fit, cell_fit, droop_mv, sfdr, worst_cell
 
@@ -176,18 +177,9 @@ def carried(u, gains, carries, offsets, memories=(0.0,) * 4, lag=3, cells=4):
     return y
 
 
-LINE_STEPS = (200, 210, 215, 225, 230, 235)
-
-
 def line_input(steps=LINE_STEPS, delay=0.285, count=49):
     """The line deck's input at each sampling instant, edge k at 17.5 + 5k ns."""
-    time = 17.5 + 5.0 * np.arange(count) + delay
-    level = np.where(time < 40, -0.3, -0.3 + 0.6 * (time - 40) / 80)
-    level = np.where(time < 120, level, 0.3 * np.cos(2 * math.pi * 0.025 * (time - 120)))
-    level = np.where(time < 200, level, 0.3)
-    for step in steps:
-        level = np.where(time < step, level, -level)
-    return level
+    return line_level(17.5 + 5.0 * np.arange(count) + delay, steps)
 
 
 def test_carry_fit_equal_cells():

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from line_stimulus import LINE_STEPS, line_level
 from wrdata import write_wrdata
 
 from secdl_meas import MeasurementError, Record, carry_over, clocked_record, sampling_delay
@@ -123,18 +124,8 @@ def test_record_without_input_fails(tmp_path):
 
 # carry-over
 
-LINE_STEPS = (200, 210, 215, 225, 230, 235)
-
-
 def line_wave(time, steps=LINE_STEPS):
-    """The line deck's input: ramp, 25 MHz cosine and full-scale steps."""
-    ns = time * 1e9
-    level = np.where(ns < 40, -0.3, -0.3 + 0.6 * (ns - 40) / 80)
-    level = np.where(ns < 120, level, 0.3 * np.cos(2 * math.pi * 0.025 * (ns - 120)))
-    level = np.where(ns < 200, level, 0.3)
-    for step in steps:
-        level = np.where(ns < step, level, -level)
-    return level
+    return line_level(time * 1e9, steps)
 
 
 def carried_case(tmp_path, true_delay, gains, carries, offsets, steps=LINE_STEPS):

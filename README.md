@@ -143,8 +143,8 @@ read is clamped before its input switch closes.
 The hold nodes clamp to `vhold`. A 400 uA PMOS feed from vdd supplies it and a PMOS
 follower clamps it to 1.9 times `vz`, an NMOS diode biased near its
 zero-temperature-coefficient current, so the clamp level does not rise at the cold end. An
-amplifier sets the follower's gate on a replica of a fortieth of the feed and clamp, and
-never sees `vhold` itself. In the `bias` testbench at 1.98 V, `vhold` sits at 1.70 V (ff,
+amplifier sets the follower's gate on a replica (a twentieth of the feed into a fortieth of
+the clamp) and never sees `vhold` itself. In the `bias` testbench at 1.98 V, `vhold` sits at 1.70 V (ff,
 85 C), 1.73 V (ff, -40 C) and 1.80 V (ss, -40 C). Where the supply is too low for the
 clamp, `vhold` follows vdd (1.785 V at tt, 1.620 V at ss_cold). The `smpb` edge lifts the hold nodes about 0.15 V above `vhold`, so
 this keeps them inside the 1.98 V stress limit. `vrd` comes from an NMOS diode fed with
