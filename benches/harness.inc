@@ -2,7 +2,8 @@
 * rshunt puts 10 Gohm on every node and gmin 100 pS across every junction, because hold and
 * gate nodes float for whole periods and stall the solver without them; neither adds more than
 * 200 pA, far below the 7 nA leakage budget of h and g
-.option reltol=1e-3 abstol=1e-10 rshunt=1e10 gmin=1e-10
+* klu factors the same matrix as the default sparse solver in a third of the time
+.option klu reltol=1e-3 abstol=1e-10 rshunt=1e10 gmin=1e-10
 .include $ROOT/circuit/secdl_core.spice
 .include $ROOT/benches/adder_load.inc
 
