@@ -389,6 +389,29 @@ differential figure and prints one side as ``track_side_uv``. ``signoff sim`` at
 root of two. The common noise on the hold nodes, 540 uV on each side at tt, reaches the
 differential output only through mismatch between the sides.
 
+Whole run over its CPU aim
+--------------------------
+
+The clean-clone ``.ci/run`` of the redrawn array took 183.6 CPU minutes against the aim of
+150. One ``mismatch`` sample at tt, rerun with ``rusage all``, spent 153 s in the transient:
+28,000 Newton iterations over 7000 time points, 1800 of them rejected, with 105 s in the
+device load and 38 s in the sparse solver's factor and solve. Three changes were tried:
+
+#. A 100 ps step limit in place of 50 ps took 531 against 545 CPU s on the tt ``sfdr``
+   deck, because the steps are set by the edges of the non-overlap generator, not by the
+   limit.
+#. ngspice's device ``bypass`` took 112 against 134 s on the sample but moved the counted
+   outputs by up to 0.3 V and logged "Dynamic gmin stepping failed", so it is not used.
+#. The KLU solver, now set in the benches' harness. Run beside the sparse deck on the same
+   sample, it took 135 against 194 CPU s, with every counted output within 0.03 mV. With
+   six copies and two other simulations on the eight cores it took 143 to 150 s.
+   ``signoff sim`` at tt then gave 76.49 dBc for ``sfdr`` at 0.4 Vpp (76.52 dBc with the
+   sparse solver), and the same ``line`` figures (carry-over spread 0.051 against 0.052 %).
+
+The sample also took 190 s with the circuit and array of the first drawn line, beside two
+other simulations, so the line itself had not become slower. The earlier bias block made
+little difference (147 against 152 CPU s on one sample).
+
 Warnings in the run logs
 ------------------------
 

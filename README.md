@@ -164,20 +164,22 @@ package `secdl_meas`, which reads each output 200 ps before the clock edge.
 
 | bench | stimulus | figures | CPU time per run |
 |---|---|---|---|
-| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `sampling_delay_ps`, `stress_v`, `power_mw`, `carry_over_pct`, `carry_over_spread_pct` | 6.3 min |
-| `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin` | 8.3 min |
-| `sfdr_skew` | as `sfdr`, ring outputs 7, 20 and 13 ps late | as `sfdr` | 8.5 min |
-| `mismatch` | two dc levels, each cell's second sample of each counted, 109 ns | `offset_mv`, `gain_spread_pct` | 2.7 min a sample |
-| `droop` | dc at plus and minus full scale, clock stopped for three periods twice | `droop_mv` | 4.3 min |
+| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `sampling_delay_ps`, `stress_v`, `power_mw`, `carry_over_pct`, `carry_over_spread_pct` | 5.0 min |
+| `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin` | 7.6 min |
+| `sfdr_skew` | as `sfdr`, ring outputs 7, 20 and 13 ps late | as `sfdr` | 7.7 min |
+| `mismatch` | two dc levels, each cell's second sample of each counted, 109 ns | `offset_mv`, `gain_spread_pct` | 2.4 min a sample |
+| `droop` | dc at plus and minus full scale, clock stopped for three periods twice | `droop_mv` | 3.5 min |
 | `noise` | `.noise` in the track, read and reset states, the track state as the differential held charge | `noise_uv` and its parts | under 10 s |
 | `array` | the extracted hold array alone, two levels per cell | `gain_spread_pct` | under 10 s |
 | `bias` | the bias block alone: supply ramp, 1 uA bias step, 200 uA load steps on `vhold` | `vhold_v`, `start_error_mv`, `loop_overshoot_mv`, `dip_mv`, `load_shift_mv` | under 10 s |
 
 The `bias` testbench feeds the bias block alone from a PMOS mirror, with no input or clock,
 and is run by `make crossed`, outside CI.
-CPU times were read with `time` on `signoff sim` runs at tt, six of them at once on this
-8-core machine (`sfdr` at 0.4 Vpp, `droop` at 85 C, `mismatch` with two samples); they vary
-with the corner.
+CPU times were read with `time` on `signoff sim` runs at tt, two at once beside two other
+simulations on this 8-core machine (`sfdr` at 0.4 Vpp, `droop` at 85 C, `mismatch` with two
+samples); they vary with the corner. The decks use ngspice's KLU solver, which took a
+third less CPU time than the default sparse solver on the same `mismatch` sample, with the
+same outputs within 0.03 mV.
 A whole clean-clone run of `.ci/run` is timed under CI below.
 
 `stress_v` is the largest gate-source or gate-drain voltage of every device in the eight
