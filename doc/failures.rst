@@ -313,7 +313,76 @@ to 480 ps after the edge for every cell, and ``signoff sim`` at ff_hot and 0.4 V
 The whole ``signoff run`` then gave carry-over spreads of 0.052 % at tt and 0.051 % at
 ff_hot. At ss_cold, where ``all_off`` rises 168 ps before the tap, cell 0 still keeps
 0.148 % more of the previous sample than cell 3. That is outside the 0.1 % aim of the
-design review, and it is listed in ``signoff/pending`` because its cause is not found.
+design review. Its cause lies in the sampling, not in the reset (see Carry-over spread at
+1.62 V).
+
+Carry-over spread at 1.62 V
+---------------------------
+
+Every figure in this entry comes from the schematic line with the extracted hold array.
+Unless a ``signoff sim`` run is named, it comes from a copy of the ``line`` deck at ss_cold
+run with ngspice, with extra nodes written. In that record the fit's cell 0 is the circuit's
+cell 0.
+
+The read side was ruled out first. In the copy of the unchanged deck, ``rd`` of every cell
+rose 236 to 237 ps after ``rst`` fell, and ``gp - gn`` held 3.0 to 3.3 % of the previous
+output when the read started. Each read-out was then fitted against the charge of its own
+cell, taken from h and x of both sides before the read, and against the previous output.
+This gave a carry-over of -0.23 to -0.25 % in every cell, so the reset, the read gates and
+the follower give every cell the same share.
+
+The spread is made in the sampling, and no cell differs from the others. Fitted against the
+input, the held charge shortly after the sampling edge carries no share of the previous
+output, but on the 25 MHz sine it is 0.29 % smaller than the ramp and the steps predict.
+The carry-over fit has no term for this. Each cell samples the sine at its own two phases,
+so the error enters each cell's fit differently. A line of four identical cells with this
+one term added gives shares of -0.400, -0.263, -0.297 and -0.243 %, against -0.392, -0.278,
+-0.301 and -0.243 % simulated. Applied to the ``line`` records of the last ``make crossed``,
+the same fit gives -0.26 to -0.30 % at ss_cold, ss_hot and ss_cold_fast_passives, the
+corners with the largest spreads, and -0.08 to -0.16 % at the others.
+
+The smaller gain on the sine comes from a sampling instant spread over time. After ``smpb``
+rises, the held charge still follows x. From 0.65 to 2 ns after the clock edge, with
+``smpb`` already past half the supply, it moved by 8.6 % of the movement of x. The global
+clamps turn off slowly on a ``smpb`` edge of 250 ps (10 to 90 %), and the shared node
+``sp`` (``sn``) stays on the sampled hold node until ``bpb`` rises, 0.91 ns after ``smpb``,
+while x still tracks. The charge that the shared node then takes away follows the input
+after the sampling instant.
+
+These trials were run before the fix:
+
+#. The input switch at 48 um with the same bootstrap capacitor. The weaker boost left
+   1.6 to 2.2 % of each cell's previous sample (gain 0.802) and a spread of 0.527 %.
+#. The cell and global clamps doubled in the extracted netlist, as a test only. The track
+   time constant fell from 317 to 235 ps, but the heavier ``smpb`` line moved the sampling
+   delay to 635 ps and the spread rose to 0.170 %.
+#. A bootstrap capacitor of 14 um square. The cell memory fell to 0.12 to 0.23 %, and the
+   spread only to 0.132 %.
+#. A faster clamp release alone, first with wider ``xclampinv`` and ``xbpb``, then also with
+   a wider clamp nand, ``trk`` nand and last sensing stage and a 24 um ``bpb`` PMOS.
+   ``bpb`` rose 0.66 and then 0.51 ns after ``smpb``, and the spread was 0.111 and 0.106 %.
+
+The fix keeps that clamp release and doubles the ``smpb`` output stage (40 um PMOS, 16 um
+NMOS), with its two drivers enlarged to match. ``bpb`` now rises 0.47 ns after ``smpb`` at
+ss_cold and 0.26 ns after it at ff_hot (0.46 ns before), and the sampling delay at ss_cold
+is 280 ps instead of 345 ps. The ``signoff sim`` runs of ``line`` give:
+
+================================  ===============================  ===============================  ===============================
+figure                            tt                               ss_cold                          ff_hot
+================================  ===============================  ===============================  ===============================
+carry_over_spread_pct             0.034 (0.052)                    0.096 (0.148)                    0.057 (0.051)
+carry-over of cells 0 to 3 (%)    -0.842, -0.861, -0.858, -0.827   -0.339, -0.262, -0.275, -0.243   -1.514, -1.519, -1.542, -1.485
+order_errors, lag_periods         0, 3                             0, 3                             0, 3
+stress_v                          1.906 V (1.909)                  1.731 V (1.720)                  1.955 V (1.950)
+gain                              0.8244 (0.8233)                  0.8349 (0.8364)                  0.8087 (0.8077)
+sampling_delay_ps                 245 (310)                        280 (345)                        230 (285)
+power_mw                          1.951 (1.855)                    1.597 (1.523)                    2.979 (2.848)
+================================  ===============================  ===============================  ===============================
+
+The figures in parentheses are the same runs before the fix. The larger drivers cost 0.07
+to 0.13 mW, which leaves ff_hot 21 uW below the 3 mW of ``power_low``. ``signoff sim`` of
+``sfdr`` at ss_cold and 0.4 Vpp gives 79.13 dBc with the largest spur at bin 29, against
+77.45 dBc in the whole run before the fix.
 
 Switch stress at the supply's top when cold
 -------------------------------------------
