@@ -384,6 +384,11 @@ to 0.13 mW, which leaves ff_hot 21 uW below the 3 mW of ``power_low``. ``signoff
 ``sfdr`` at ss_cold and 0.4 Vpp gives 79.13 dBc with the largest spur at bin 29, against
 77.45 dBc in the whole run before the fix.
 
+At the crossed corners with a 1.62 V supply the spread is smaller but not always under
+0.1 %. ``signoff sim benches/corners/crossed.toml line --corner ss_hot`` gives 0.102 %
+(0.146 % in the last ``make crossed``), and a copy of the ff_hot deck at 1.62 V, which is
+the ff_hot_low crossing, gives 0.056 % (0.112 %).
+
 Switch stress at the supply's top when cold
 -------------------------------------------
 
