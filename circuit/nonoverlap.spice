@@ -129,7 +129,7 @@ xsmpb2 smpb_a smpb_b vdd vss nol_inv wn=5.0 wp=12.0  $ scaled with the output st
 xsmpb3n smpb smpb_b vlow vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ in step with the pmos
 * a slow rise turns the global clamps off gradually and widens the sampling instant at ss_cold
 xsmpb3p smpb smpb_b vdd vdd sky130_fd_pr__pfet_01v8 w=40.0 l=0.15 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-* three sensing stages keep bpb 50 ps behind smpb at ff_hot
+* three sensing stages keep bpb behind smpb, by 0.26 ns at ff_hot
 xsense1 smpb sense1 vdd vss nol_inv
 xsense2 sense1 sense2 vdd vss nol_inv
 xsense3 sense2 smpb_low vdd vss nol_inv wn=1.0 wp=2.0  $ drives four clamp nands
