@@ -70,18 +70,16 @@ xlatchset track smpb_n set_n vdd vss nol_nand2
 xlatchreset track_n smpb_n reset_n vdd vss nol_nand2
 xlatchq set_n held_n held vdd vss nol_nand2
 xlatchqb reset_n held held_n vdd vss nol_nand2
-* bpb must rise soon after smpb. Until then the shared node stays on the sampled hold node while x
-* still tracks, and the charge it takes away follows the input after the sampling instant.
-xclamp held smpb_low rdb clamp_n vdd vss nol_nand3 wn=1.6 wp=2.0  $ drives the wider clampinv
-xclampinv clamp_n bpb_n vdd vss nol_inv wn=3.0 wp=3.0  $ fast bpb_n fall into the 24 um bpb pmos
-xbpb bpb_n bpb vdd vss nol_inv wn=3.0 wp=24.0  $ bpb up 0.47 ns after smpb at ss_cold
+xclamp held smpb_low rdb clamp_n vdd vss nol_nand3
+xclampinv clamp_n bpb_n vdd vss nol_inv wn=0.6 wp=1.2
+xbpb bpb_n bpb vdd vss nol_inv wn=1.5 wp=3.5
 
 * trk rises four stages after bpb falls and drops with it, and in reset only while pump is high
 xdly1 bpb_n d1 vdd vss nol_inv
 xdly2 d1 d2 vdd vss nol_inv
 xdly3 d2 d3 vdd vss nol_inv
 xdly4 d3 d4 vdd vss nol_inv
-xtrkgate bpb_n d4 pump trk_n vdd vss nol_nand3 wn=1.5 wp=3.0  $ x stops soon after bpb
+xtrkgate bpb_n d4 pump trk_n vdd vss nol_nand3 wn=1.5 wp=1.2
 * trk swings from vlow to vhold like the bootstrap switch's own logic
 xtrkn trk trk_n vlow vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtrkp trk trk_n vhold vhold sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -123,16 +121,15 @@ xl19 l18 l19 vdd vss nol_slow
 * gap: from ck rising until the line turns, sets smpb and holds every read off
 xgap ck_n l18 gap vdd vss nol_nor2 wn=1.5 wp=4.5
 xsmpbgate ck l19 rst_n smpb_n vdd vss nol_nand3 wn=1.2 wp=1.2
-xsmpb1 smpb_n smpb_a vdd vss nol_inv wn=1.2 wp=4.0  $ scaled with the output stage
-xsmpb2 smpb_a smpb_b vdd vss nol_inv wn=5.0 wp=12.0  $ scaled with the output stage
+xsmpb1 smpb_n smpb_a vdd vss nol_inv wn=0.8 wp=2.0
+xsmpb2 smpb_a smpb_b vdd vss nol_inv wn=2.5 wp=6.0
 * smpb low is vlow, so the global switches' own kick on it at turn-on never takes it below vss
-xsmpb3n smpb smpb_b vlow vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ in step with the pmos
-* a slow rise turns the global clamps off gradually and widens the sampling instant at ss_cold
-xsmpb3p smpb smpb_b vdd vdd sky130_fd_pr__pfet_01v8 w=40.0 l=0.15 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-* three sensing stages keep bpb behind smpb, by 0.26 ns at ff_hot
+xsmpb3n smpb smpb_b vlow vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsmpb3p smpb smpb_b vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* three sensing stages keep bpb behind smpb, by 0.46 ns at ff_hot
 xsense1 smpb sense1 vdd vss nol_inv
 xsense2 sense1 sense2 vdd vss nol_inv
-xsense3 sense2 smpb_low vdd vss nol_inv wn=1.0 wp=2.0  $ drives four clamp nands
+xsense3 sense2 smpb_low vdd vss nol_inv
 
 * reset pulse from a fixed tap, the same for every cell
 * all_off only guards against a read gate still on; its rise depends on which input fell

@@ -349,7 +349,7 @@ clamps turn off slowly on a ``smpb`` edge of 250 ps (10 to 90 %), and the shared
 while x still tracks. The charge that the shared node then takes away follows the input
 after the sampling instant.
 
-These trials were run before the fix:
+Five trials were run:
 
 #. The input switch at 48 um with the same bootstrap capacitor. The weaker boost left
    1.6 to 2.2 % of each cell's previous sample (gain 0.802) and a spread of 0.527 %.
@@ -361,11 +361,10 @@ These trials were run before the fix:
 #. A faster clamp release alone, first with wider ``xclampinv`` and ``xbpb``, then also with
    a wider clamp nand, ``trk`` nand and last sensing stage and a 24 um ``bpb`` PMOS.
    ``bpb`` rose 0.66 and then 0.51 ns after ``smpb``, and the spread was 0.111 and 0.106 %.
-
-The fix keeps that clamp release and doubles the ``smpb`` output stage (40 um PMOS, 16 um
-NMOS), with its two drivers enlarged to match. ``bpb`` now rises 0.47 ns after ``smpb`` at
-ss_cold and 0.26 ns after it at ff_hot (0.46 ns before), and the sampling delay at ss_cold
-is 280 ps instead of 345 ps. The ``signoff sim`` runs of ``line`` give:
+#. That clamp release with the ``smpb`` output stage doubled (40 um PMOS, 16 um NMOS) and
+   its two drivers enlarged to match. ``bpb`` rose 0.47 ns after ``smpb`` at ss_cold and
+   0.26 ns after it at ff_hot (0.46 ns before), and the sampling delay at ss_cold was
+   280 ps instead of 345 ps. The ``signoff sim`` runs of ``line`` gave:
 
 ================================  ===============================  ===============================  ===============================
 figure                            tt                               ss_cold                          ff_hot
@@ -379,15 +378,20 @@ sampling_delay_ps                 245 (310)                        280 (345)    
 power_mw                          1.951 (1.855)                    1.597 (1.523)                    2.979 (2.848)
 ================================  ===============================  ===============================  ===============================
 
-The figures in parentheses are the same runs before the fix. The larger drivers cost 0.07
-to 0.13 mW, which leaves ff_hot 21 uW below the 3 mW of ``power_low``. ``signoff sim`` of
-``sfdr`` at ss_cold and 0.4 Vpp gives 79.13 dBc with the largest spur at bin 29, against
-77.45 dBc in the whole run before the fix.
+The figures in parentheses are the same runs without the change. ``signoff sim
+benches/corners/crossed.toml line --corner ss_hot`` gave 0.102 % (0.146 % in the last
+``make crossed``), and a copy of the ff_hot deck at 1.62 V, which is the ff_hot_low
+crossing, 0.056 % (0.112 %). ``signoff sim`` of ``sfdr`` at 0.4 Vpp gave 79.13 dBc at
+ss_cold (77.45 dBc without the change) and 75.86 dBc at ff_hot (74.28 dBc), but
+``sfdr_skew`` at ff_hot gave 72.54 dBc (73.40 dBc), so at ff_hot the skewed ring cost
+3.3 dB, against the goal's 1 dB. The larger drivers cost 0.07 to 0.13 mW, which left
+ff_hot 21 uW below the 3 mW of ``power_low``.
 
-At the crossed corners with a 1.62 V supply the spread is smaller but not always under
-0.1 %. ``signoff sim benches/corners/crossed.toml line --corner ss_hot`` gives 0.102 %
-(0.146 % in the last ``make crossed``), and a copy of the ff_hot deck at 1.62 V, which is
-the ff_hot_low crossing, gives 0.056 % (0.112 %).
+The last trial met the aim at the locked corners but broke the skew goal and nearly used
+up the power margin, so it was not kept. The generator stays as it was, and the ss_cold
+spread of 0.148 % is listed in ``signoff/pending``. The read side gives every cell the same
+share within 0.02 %, and the spread is the common sampling error described above, seen
+through the fit.
 
 Switch stress at the supply's top when cold
 -------------------------------------------
