@@ -246,7 +246,13 @@ says otherwise.
        - 0.051
 
   The aim is met at tt and ff_hot and missed at ss_cold, where cell 0 keeps the largest
-  share, so the row ``carry_over_spread_ss_cold`` stands in ``signoff/pending``. The common
+  share, so the row ``carry_over_spread_ss_cold`` stands in ``signoff/pending``. Fitted
+  against each cell's own held charge, the read gives every cell -0.23 to -0.25 % at
+  ss_cold. The spread comes from the sampling, whose instant is spread over the slow
+  ``smpb`` edge at 1.62 V, so every cell holds 0.29 % less on the sine than on the ramp and
+  the fit takes that into each cell differently. A sharper ``smpb`` edge and clamp release
+  gave 0.096 % but cost the skew goal, and was not kept (see Design failures, under
+  Carry-over spread at 1.62 V). The common
   share is a linear term and adds no spur, while at bin 31 each cell's difference from the
   mean acts as a gain difference. Each cell also keeps up to 0.06 % of its own previous
   sample at tt and ff_hot and 0.28 to 0.40 % at ss_cold, which a fit without that term

@@ -78,7 +78,11 @@ The `line` bench also prints the gain (0.823, 0.836 and 0.808), the fitted sampl
 after the clock edge (310, 345 and 285 ps) and each cell's share of the previous output
 sample. The mean share is -0.83, -0.30 and -1.50 % and the cells differ by 0.052, 0.148
 and 0.051 % at tt, ss_cold and ff_hot; at ss_cold cell 0 keeps 0.15 % more than cell 3,
-which misses the aim of 0.1 % and is listed in `signoff/pending`. The noise estimate adds
+which misses the aim of 0.1 % and is listed in `signoff/pending`. The read itself gives
+every cell the same share there. The spread comes from a sampling instant that is spread
+over the slow `smpb` edge at 1.62 V, which takes 0.29 % off every cell's held charge on the
+sine and which the fit takes into each cell differently (see Design failures, under
+Carry-over spread at 1.62 V). The noise estimate adds
 the read-state output noise integrated to 40 GHz (285 uV), the sampled kT/C of both hold
 capacitors (79 uV) and the share of the reset noise left on the follower gates (28 uV).
 
