@@ -161,9 +161,9 @@ figure is still unmet at some corner stands in ``signoff/pending``.
 Status of the covering runs
 ---------------------------
 
-The runs named here are one whole ``signoff run`` of the present configuration, with the
-hold array extracted from its layout and every other block on the schematic, unless a line
-says otherwise.
+The runs named here are the ``signoff run`` of one clean-clone ``.ci/run`` of the present
+configuration, with the benches on the KLU solver, the hold array extracted from its layout
+and every other block on the schematic, unless a line says otherwise.
 
 - R1: ``noise`` at tt gives 297 uV rms against the 400 uV limit, in a ``signoff sim`` run
   after the bench was made to take the differential held charge in the track state (see
@@ -177,9 +177,12 @@ says otherwise.
   the reset case adds no stress of its own. That copy was run on an earlier line, with the
   first drawn array and the two-diode ``vhold``. Before the ``vhold`` rail that level was
   2.15 V at ff_hot, which is item L4.
-- R3: the skewed copy gave 74.47, 78.44 and 73.40 dBc against 76.52, 77.45 and 74.28 dBc
-  unskewed. The goal compares the worst figures and is met at 0.88 dB. At tt alone the
-  skewed figure is 2.05 dB lower. On the first drawn array the worst figures differed by
+- R3: the skewed copy gave 74.40, 75.90 and 73.52 dBc against 76.49, 77.44 and 74.65 dBc
+  unskewed. The goal compares the worst figures and misses its 1 dB by 0.13 dB, where the
+  whole run before the change of solver gave 0.88 dB on the same circuit. Sine fits per
+  cell show the skew moving the sampling instants by at most 0.27 ps, and the goal stands in
+  ``signoff/pending`` (see the design failures, under Skew goal within the simulator's
+  spread). On the first drawn array the worst figures differed by
   2.08 dB, and on the schematic array, with the latched clamp release, by 0.12 dB; before
   the latch, by 20 dB.
 - R4, R9, L3 and L7: ``sample_order`` and ``delay`` met at every corner, with fitted
@@ -187,20 +190,20 @@ says otherwise.
   ``line`` at ss_cold on the schematic, a full-scale step was read out by every cell within
   0.79 mV.
 - R5: ``delay`` gave 3 periods at every corner.
-- R6 and L5: ``make tolerance`` reran ``sfdr`` at tt with ``reltol=1e-4`` against the
-  ``reltol=1e-3`` runs of ``signoff sim``: 76.33 against 76.52 dBc at 0.4 Vpp and 73.17
+- R6 and L5: ``make tolerance``, before the change to the KLU solver, reran ``sfdr`` at tt
+  with ``reltol=1e-4`` against the ``reltol=1e-3`` runs of ``signoff sim``: 76.33 against 76.52 dBc at 0.4 Vpp and 73.17
   against 73.67 dBc at 0.6 Vpp, so the figure moves by 0.19 and 0.50 dB, the second at the
   0.5 dB that the plan allows. The earlier line gave 0.05 and 0.23 dB. The two runs of
   ``make tolerance`` took 28.6 minutes and 48 CPU minutes together on a shared machine.
-- R7: a clean-clone run of ``.ci/run`` took 35.1 minutes and 183.6 CPU minutes on 8 cores
-  (recorded in the secdl overview, under CI), above the aim of 150 CPU minutes, which
-  stands in ``signoff/pending``.
-- R8: ``droop`` gave 0.123, 0.232 and 0.126 mV at 85 C. In 100 ns copies of the ``sfdr``
+- R7: a clean-clone run of ``.ci/run`` took 28.8 minutes and 152.8 CPU minutes on 8 cores
+  (recorded in the secdl overview, under CI), 2 % above the aim of 150 CPU minutes, which
+  stands in ``signoff/pending``. The run before the KLU solver took 183.6 CPU minutes.
+- R8: ``droop`` gave 0.121, 0.232 and 0.129 mV at 85 C. In 100 ns copies of the ``sfdr``
   decks that wrote the generator's nodes, the next read gate rose 1.20 ns after the clock
   edge at tt, 1.81 to 1.83 ns at ss_cold and 0.90 ns at ff_hot, later than the plan's 0.6
   and 1.0 ns, and every row that depends on the read still holds.
-- L1 and L2: ``sfdr`` gave 76.52, 77.45 and 74.28 dBc at 0.4 Vpp, limited by interleaving
-  spurs at bins 15 and 17. A sine fit per cell puts the gains within 0.023 % of their mean.
+- L1 and L2: ``sfdr`` gave 76.49, 77.44 and 74.65 dBc at 0.4 Vpp, limited by spurs at
+  bins 15 and 16. A sine fit per cell puts the gains within 0.023 % of their mean.
   The first drawn array gave 67.84, 69.24 and 65.37 dBc, and the array's schematic 74 to
   79 dBc.
 - L2, reset timing: in the same 100 ns copies ``rst`` rose 631 to 633, 940 to 946 and 477
@@ -226,24 +229,24 @@ says otherwise.
      * - tt
        - -0.861 (0.020)
        - -0.834 (0.038)
-       - -0.808 (0.024)
+       - -0.810 (0.024)
        - -0.819 (0.058)
-       - -0.830
-       - 0.052
-     * - ss_cold
-       - -0.392 (0.023)
-       - -0.278 (0.068)
-       - -0.301 (0.023)
-       - -0.243 (0.062)
-       - -0.304
-       - 0.148
-     * - ff_hot
-       - -1.527 (0.015)
-       - -1.507 (0.032)
-       - -1.476 (0.016)
-       - -1.485 (0.052)
-       - -1.499
+       - -0.831
        - 0.051
+     * - ss_cold
+       - -0.381 (0.022)
+       - -0.279 (0.069)
+       - -0.313 (0.023)
+       - -0.235 (0.060)
+       - -0.302
+       - 0.145
+     * - ff_hot
+       - -1.528 (0.015)
+       - -1.508 (0.031)
+       - -1.474 (0.016)
+       - -1.487 (0.052)
+       - -1.499
+       - 0.055
 
   The aim is met at tt and ff_hot and missed at ss_cold, where cell 0 keeps the largest
   share, so the row ``carry_over_spread_ss_cold`` stands in ``signoff/pending``. Fitted
@@ -255,7 +258,7 @@ says otherwise.
   Carry-over spread at 1.62 V). The common
   share is a linear term and adds no spur, while at bin 31 each cell's difference from the
   mean acts as a gain difference. Each cell also keeps up to 0.06 % of its own previous
-  sample at tt and ff_hot and 0.28 to 0.40 % at ss_cold, which a fit without that term
+  sample at tt and ff_hot and 0.29 to 0.38 % at ss_cold, which a fit without that term
   reads as carry-over. Before the reset start moved from l10 to l12, ``signoff sim`` runs of
   ``line`` on the first drawn array gave spreads of 0.177, 0.263 and 0.187 %. The ``line``
   steps were moved to 200, 210, 215, 225, 230 and 235 ns for this fit, because the earlier

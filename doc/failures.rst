@@ -389,7 +389,8 @@ ff_hot 21 uW below the 3 mW of ``power_low``.
 
 The last trial met the aim at the locked corners but broke the skew goal and nearly used
 up the power margin, so it was not kept. The generator stays as it was, and the ss_cold
-spread of 0.148 % is listed in ``signoff/pending``. The read side gives every cell the same
+spread (0.145 % in the clean-clone run with the KLU solver) is listed in
+``signoff/pending``. The read side gives every cell the same
 share within 0.02 %, and the spread is the common sampling error described above, seen
 through the fit.
 
@@ -489,6 +490,26 @@ device load and 38 s in the sparse solver's factor and solve. Three changes were
 The sample also took 190 s with the circuit and array of the first drawn line, beside two
 other simulations, so the line itself had not become slower. The earlier bias block made
 little difference (147 against 152 CPU s on one sample).
+
+The clean-clone ``.ci/run`` with the KLU solver took 152.8 CPU minutes and 28.8 minutes on
+the eight cores, still 2 % over the aim, and the row stays in ``signoff/pending``. In each
+5 ns period the ``sfdr`` record at tt has 236 accepted time points, most of them in the
+2.5 ns after each clock edge while the non-overlap generator's delay line switches, so a
+shorter run needs fewer edges in that generator, not looser settings.
+
+Skew goal within the simulator's spread
+---------------------------------------
+
+The goal allows the skewed ring 1 dB less SFDR than the plain one, comparing the worst
+figure of each over the corners. The whole run before the KLU solver gave 74.28 against
+73.40 dBc at ff_hot (0.88 dB). The clean-clone run with KLU, on the same circuit and decks,
+gave 74.65 against 73.52 dBc (1.13 dB), and the skewed figure at ss_cold moved from 78.44 to
+75.90 dBc. Sine fits per cell of that run's records put the cell gains within 0.023 % of
+their mean and the sampling instants within 0.22 ps, and the skew moves them by at most
+0.011 % and 0.27 ps. The ring skew therefore reaches the sampling instant at about 1 % of
+its size. At spurs of 74 to 77 dBc (25 to 35 uV at the output for 0.4 Vpp) the goal's
+margin lies within the spread that a change of linear solver gives, and the goal is listed
+in ``signoff/pending`` with these figures.
 
 Warnings in the run logs
 ------------------------

@@ -38,8 +38,8 @@ the cell and a non-overlap generator forms the switch phases.
 
 ## Results
 
-The figures below come from a whole `signoff run signoff/secdl.toml`, made on this machine
-before CI, with every block on transistors and the hold array simulated from its Magic
+The figures below come from the `signoff run signoff/secdl.toml` of a clean-clone `.ci/run`
+on this machine, with the benches on ngspice's KLU solver, every block on transistors and the hold array simulated from its Magic
 extraction (capacitance only); the other blocks are schematics with estimated junction and
 wire loads. The array's own row comes from `signoff run signoff/hold_array.toml` on the
 extracted array alone. The model is not built yet. Limits are the specification's; margin
@@ -54,11 +54,11 @@ counted the common noise of `vhold` on each side; see the failure notes).
 | delay | 3 periods | 3 | 3 | 3 | met |
 | sample_order | 0 samples | 0 | 0 | 0 | met |
 | switch_stress | at most 1.98 V | 1.909 V | 1.720 V | 1.950 V | 30 mV |
-| sfdr (0.4 Vpp, bin 31) | at least 50 dBc | 76.52 | 77.45 | 74.28 | 24.3 dB |
-| sfdr_wide (stretch, 0.6 Vpp) | at least 56 dBc | 73.67 | 73.97 | 75.44 | 17.7 dB |
-| offset (3 sigma, 20 samples) | within 3 mV | -0.75 to 0.60 mV | | | 2.25 mV |
-| gain_spread (3 sigma, 20 samples) | within 0.5 % | -0.045 to 0.028 % | | | 0.45 % |
-| droop (85 C) | at most 0.5 mV | 0.123 | 0.232 | 0.126 | 0.268 mV |
+| sfdr (0.4 Vpp, bin 31) | at least 50 dBc | 76.49 | 77.44 | 74.65 | 24.6 dB |
+| sfdr_wide (stretch, 0.6 Vpp) | at least 56 dBc | 73.77 | 73.09 | 75.32 | 17.1 dB |
+| offset (3 sigma, 20 samples) | within 3 mV | -0.75 to 0.59 mV | | | 2.25 mV |
+| gain_spread (3 sigma, 20 samples) | within 0.5 % | -0.047 to 0.029 % | | | 0.45 % |
+| droop (85 C) | at most 0.5 mV | 0.121 | 0.232 | 0.129 | 0.268 mV |
 | noise (estimate from `.noise`) | at most 400 uV rms | 297 | | | 103 uV |
 | power | at most 5 mW | 1.86 mW | | | 3.1 mW |
 | power_low (stretch) | at most 3 mW | 1.86 mW | | | 1.1 mW |
@@ -68,28 +68,30 @@ counted the common noise of `vhold` on each side; see the failure notes).
 | flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | not built | | | |
 
 The project's own row `sfdr_skewed_ring` (the `sfdr` row's limit, with the ring outputs
-0, 7, 20 and 13 ps late) gave 74.47, 78.44 and 73.40 dBc at tt, ss_cold and ff_hot. Its
-goal compares the worst figure of each row, 74.28 against 73.40 dBc, and is met at
-0.88 dB. Corner by corner the skewed figure is 2.05 dB lower at tt, 0.88 dB lower at
-ff_hot and 0.99 dB higher at ss_cold, so at tt the skew still moves the interleaving
-spurs, 24 dB above the limit.
+0, 7, 20 and 13 ps late) gave 74.40, 75.90 and 73.52 dBc at tt, ss_cold and ff_hot. Its
+goal compares the worst figure of each row, 74.65 against 73.52 dBc, and misses the 1 dB
+allowed by 0.13 dB. Corner by corner the skewed figure is 2.09, 1.54 and 1.13 dB lower.
+The whole run before the change of solver gave 0.88 dB on the same circuit, and a sine fit
+per cell shows the skew moving the sampling instants by at most 0.27 ps, so the goal is
+listed in `signoff/pending` as lying within the simulator's spread (see Design failures,
+under Skew goal within the simulator's spread).
 
-The `line` bench also prints the gain (0.823, 0.836 and 0.808), the fitted sampling delay
+The `line` bench also prints the gain (0.823, 0.837 and 0.808), the fitted sampling delay
 after the clock edge (310, 345 and 285 ps) and each cell's share of the previous output
-sample. The mean share is -0.83, -0.30 and -1.50 % and the cells differ by 0.052, 0.148
-and 0.051 % at tt, ss_cold and ff_hot; at ss_cold cell 0 keeps 0.15 % more than cell 3,
+sample. The mean share is -0.83, -0.30 and -1.50 % and the cells differ by 0.051, 0.145
+and 0.055 % at tt, ss_cold and ff_hot. At ss_cold cell 0 keeps 0.15 % more than cell 3,
 which misses the aim of 0.1 % and is listed in `signoff/pending`. The read itself gives
 every cell the same share there. The spread comes from a sampling instant that is spread
 over the slow `smpb` edge at 1.62 V, which takes 0.29 % off every cell's held charge on the
 sine and which the fit takes into each cell differently (see Design failures, under
-Carry-over spread at 1.62 V). The noise estimate adds
-the read-state output noise integrated to 40 GHz (285 uV), the sampled kT/C of both hold
-capacitors (79 uV) and the share of the reset noise left on the follower gates (28 uV).
+Carry-over spread at 1.62 V). The noise estimate adds the read-state output noise
+integrated to 40 GHz (285 uV), the sampled kT/C of both hold capacitors (79 uV) and the
+share of the reset noise left on the follower gates (28 uV).
 
 Mismatch runs at the typical corner only, as signoff draws its samples there. A sine fit
 per cell of the same run's `sfdr` records (0.4 Vpp) puts the cell gains within 0.023 % of
-their mean and the sampling instants within 0.14 ps at tt and ff_hot (0.29 ps at ss_cold),
-and these set the interleaving spurs at bins 15 and 17.
+their mean, the sampling instants within 0.16 ps at tt and ff_hot (0.22 ps at ss_cold) and
+the offsets within 0.07 mV, and these set the largest spurs, at bins 15 and 16.
 
 Rows not met, and every part not built yet, are listed with their reasons in
 `signoff/pending`, which `make test` prints.
