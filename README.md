@@ -224,7 +224,7 @@ make typ     # the whole line at typical with a ramp and a sine, delayed samples
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make typ` took 7.4 CPU minutes in a clean clone, while a CI run shared the machine.
+`make typ` took 5.6 CPU minutes in a clean clone, with nothing else running.
 
 | target | what it does |
 |---|---|
@@ -245,11 +245,12 @@ the whole line is SIGNOFF OPEN.
 
 `.ci/run` installs what it uses (make, g++ and perl from Debian, numpy and pytest from
 PyPI), checks that ngspice, Verilator, Magic and `signoff` are present, and calls
-`make test`. The measurement package uses numpy only, so scipy is not installed. Its last
-clean-clone run, with an empty HOME and CI=true, ended with SIGNOFF PASS for the hold array
-and SIGNOFF OPEN for the line, whose open items are the ones in `signoff/pending`, and
-exited with 0. It took 35.1 minutes and 183.6 CPU minutes on this 8-core machine (pytest,
-both configurations with the 20 mismatch samples and both planted faults), while a
-`make typ` in another clone shared the machine. That is above the aim of 150 CPU minutes
-for the whole run, and a 2-core machine would need about 95 minutes. The overrun is listed
-in `signoff/pending`.
+`make test`. The measurement package uses numpy only, so scipy is not installed. A
+clean-clone run with an empty HOME and CI=true took 28.8 minutes and 152.8 CPU minutes on
+this 8-core machine (pytest, both configurations with the 20 mismatch samples and both
+planted faults), with nothing else running. That is 2 % above the aim of 150 CPU minutes
+for the whole run, and the overrun is listed in `signoff/pending`. A 2-core machine would
+need about 80 minutes. That run ended with SIGNOFF PASS for the hold array and SIGNOFF FAIL
+for the line on the skew goal, which is now listed in `signoff/pending` (see Results). The
+run before the change to the KLU solver took 35.1 minutes and 183.6 CPU minutes, while a
+`make typ` in another clone shared the machine.
