@@ -195,8 +195,8 @@ and every other block on the schematic, unless a line says otherwise.
   against 73.67 dBc at 0.6 Vpp, so the figure moves by 0.19 and 0.50 dB, the second at the
   0.5 dB that the plan allows. The earlier line gave 0.05 and 0.23 dB. The two runs of
   ``make tolerance`` took 28.6 minutes and 48 CPU minutes together on a shared machine.
-- R7: a clean-clone run of ``.ci/run`` took 28.8 minutes and 152.8 CPU minutes on 8 cores
-  (recorded in the secdl overview, under CI), 2 % above the aim of 150 CPU minutes, which
+- R7: a clean-clone run of ``.ci/run`` took 28.1 minutes and 151.0 CPU minutes on 8 cores
+  (recorded in the secdl overview, under CI), just above the aim of 150 CPU minutes, which
   stands in ``signoff/pending``. The run before the KLU solver took 183.6 CPU minutes.
 - R8: ``droop`` gave 0.121, 0.232 and 0.129 mV at 85 C. In 100 ns copies of the ``sfdr``
   decks that wrote the generator's nodes, the next read gate rose 1.20 ns after the clock

@@ -245,12 +245,14 @@ the whole line is SIGNOFF OPEN.
 
 `.ci/run` installs what it uses (make, g++ and perl from Debian, numpy and pytest from
 PyPI), checks that ngspice, Verilator, Magic and `signoff` are present, and calls
-`make test`. The measurement package uses numpy only, so scipy is not installed. A
-clean-clone run with an empty HOME and CI=true took 28.8 minutes and 152.8 CPU minutes on
-this 8-core machine (pytest, both configurations with the 20 mismatch samples and both
-planted faults), with nothing else running. That is 2 % above the aim of 150 CPU minutes
-for the whole run, and the overrun is listed in `signoff/pending`. A 2-core machine would
-need about 80 minutes. That run ended with SIGNOFF PASS for the hold array and SIGNOFF FAIL
-for the line on the skew goal, which is now listed in `signoff/pending` (see Results). The
-run before the change to the KLU solver took 35.1 minutes and 183.6 CPU minutes, while a
-`make typ` in another clone shared the machine.
+`make test`. The measurement package uses numpy only, so scipy is not installed. Its last
+clean-clone run, with an empty HOME and CI=true, ended with SIGNOFF PASS for the hold array
+and SIGNOFF OPEN for the line, whose open items are the ones in `signoff/pending`, and
+exited with 0. It took 28.1 minutes and 151.0 CPU minutes on this 8-core machine (pytest,
+both configurations with the 20 mismatch samples and both planted faults), with nothing
+else running. That is just above the aim of 150 CPU minutes for the whole run, and the
+overrun is listed in `signoff/pending`. A 2-core machine would need about 80 minutes. The
+run before, on the same circuit but before the skew goal was listed in `signoff/pending`,
+took 28.8 minutes and 152.8 CPU minutes and ended with SIGNOFF FAIL on that goal. The last
+run with the sparse solver took 35.1 minutes and 183.6 CPU minutes, while a `make typ` in
+another clone shared the machine.
