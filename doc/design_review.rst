@@ -191,8 +191,8 @@ and every other block on the schematic, unless a line says otherwise.
   0.79 mV.
 - R5: ``delay`` gave 3 periods at every corner.
 - R6 and L5: ``make tolerance``, before the change to the KLU solver, reran ``sfdr`` at tt
-  with ``reltol=1e-4`` against the ``reltol=1e-3`` runs of ``signoff sim``: 76.33 against 76.52 dBc at 0.4 Vpp and 73.17
-  against 73.67 dBc at 0.6 Vpp, so the figure moves by 0.19 and 0.50 dB, the second at the
+  with ``reltol=1e-4`` against the ``reltol=1e-3`` runs of ``signoff sim``: 76.33 against
+  76.52 dBc at 0.4 Vpp and 73.17 against 73.67 dBc at 0.6 Vpp, so the figure moves by 0.19 and 0.50 dB, the second at the
   0.5 dB that the plan allows. The earlier line gave 0.05 and 0.23 dB. The two runs of
   ``make tolerance`` took 28.6 minutes and 48 CPU minutes together on a shared machine.
 - R7: a clean-clone run of ``.ci/run`` took 28.1 minutes and 151.0 CPU minutes on 8 cores

@@ -390,9 +390,8 @@ ff_hot 21 uW below the 3 mW of ``power_low``.
 The last trial met the aim at the locked corners but broke the skew goal and nearly used
 up the power margin, so it was not kept. The generator stays as it was, and the ss_cold
 spread (0.145 % in the clean-clone run with the KLU solver) is listed in
-``signoff/pending``. The read side gives every cell the same
-share within 0.02 %, and the spread is the common sampling error described above, seen
-through the fit.
+``signoff/pending``. The read side gives every cell the same share within 0.02 %, and
+the spread is the common sampling error described above, seen through the fit.
 
 Switch stress at the supply's top when cold
 -------------------------------------------
@@ -493,10 +492,10 @@ little difference (147 against 152 CPU s on one sample).
 
 The clean-clone ``.ci/run`` with the KLU solver took 152.8 CPU minutes and 28.8 minutes on
 the eight cores, and a second one 151.0 CPU minutes and 28.1 minutes, still over the aim,
-and the row stays in ``signoff/pending``. In each
-5 ns period the ``sfdr`` record at tt has 236 accepted time points, most of them in the
-2.5 ns after each clock edge while the non-overlap generator's delay line switches, so a
-shorter run needs fewer edges in that generator, not looser settings.
+and the row stays in ``signoff/pending``. In each 5 ns period the ``sfdr`` record at tt
+has 236 accepted time points, most of them in the 2.5 ns after each clock edge while the
+non-overlap generator's delay line switches, so a shorter run needs fewer edges in that
+generator, not looser settings.
 
 Skew goal within the simulator's spread
 ---------------------------------------

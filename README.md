@@ -39,14 +39,14 @@ the cell and a non-overlap generator forms the switch phases.
 ## Results
 
 The figures below come from the `signoff run signoff/secdl.toml` of a clean-clone `.ci/run`
-on this machine, with the benches on ngspice's KLU solver, every block on transistors and the hold array simulated from its Magic
-extraction (capacitance only); the other blocks are schematics with estimated junction and
-wire loads. The array's own row comes from `signoff run signoff/hold_array.toml` on the
-extracted array alone. The model is not built yet. Limits are the specification's; margin
-is the distance to the limit. The noise figure comes from a later `signoff sim
-signoff/secdl.toml noise --corner tt`, after the bench was corrected to take the
-differential held charge (the whole run gave 816.66 uV with the earlier bench, which
-counted the common noise of `vhold` on each side; see the failure notes).
+on this machine, with the benches on ngspice's KLU solver, every block on transistors and
+the hold array simulated from its Magic extraction (capacitance only); the other blocks are
+schematics with estimated junction and wire loads. The array's own row comes from `signoff
+run signoff/hold_array.toml` on the extracted array alone. The model is not built yet.
+Limits are the specification's; margin is the distance to the limit. The `noise` bench
+takes the differential held charge in the track state; an earlier version, which counted
+the common noise of `vhold` on each side, gave 816.66 uV (see Design failures, under Noise
+bench counted the common vhold noise twice).
 
 | row | limit | tt | ss_cold | ff_hot | least margin |
 |---|---|---|---|---|---|
@@ -183,7 +183,7 @@ The `bias` testbench feeds the bias block alone from a PMOS mirror, with no inpu
 and is run by `make crossed`, outside CI.
 CPU times were read with `time` on `signoff sim` runs at tt, two at once beside two other
 simulations on this 8-core machine (`sfdr` at 0.4 Vpp, `droop` at 85 C, `mismatch` with two
-samples); they vary with the corner. The decks use ngspice's KLU solver, which took a
+samples); they vary with the corner. The decks use ngspice's KLU solver, which took about a
 third less CPU time than the default sparse solver on the same `mismatch` sample, with the
 same outputs within 0.03 mV.
 A whole clean-clone run of `.ci/run` is timed under CI below.
@@ -255,8 +255,8 @@ else running. That is just above the aim of 150 CPU minutes, and the overrun is 
 took 23.9 minutes and 132.2 CPU minutes. The fault check's single `line` run took 271 s in
 the CI run and 242 s in the later one, so the machine's speed moved by about 10 % between
 them. A `line` run at tt with an empty HOME and CI=true took the same CPU time as one
-without (5.4 minutes). A 2-core machine would need about 80 minutes for the whole CI run. The
-run before, on the same circuit but before the skew goal was listed in `signoff/pending`,
+without (5.4 minutes). A 2-core machine would need about 80 minutes for the whole CI run.
+The run before, on the same circuit but before the skew goal was listed in `signoff/pending`,
 took 28.8 minutes and 152.8 CPU minutes and ended with SIGNOFF FAIL on that goal. The last
 run with the sparse solver took 35.1 minutes and 183.6 CPU minutes, while a `make typ` in
 another clone shared the machine.
