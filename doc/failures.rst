@@ -528,4 +528,6 @@ true gmin stepping converged, and the operating point it found is the normal one
 at vdd (1.620 V) with no start-up error in the ``bias`` testbench, and lag 3, no order
 error and the stress, gain and SFDR of the neighbouring corners in the ff_cold ``line``
 and ``sfdr`` runs. The warning names no device, and its cause in the replica loop has not
-been traced.
+been traced. The last ``make crossed`` logged it six times: once in each ff_cold run, and
+twice in each of the two ``bias`` logs, from the testbench's own ``op`` and from the
+operating point that starts its transient.
