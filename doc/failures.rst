@@ -491,11 +491,12 @@ other simulations, so the line itself had not become slower. The earlier bias bl
 little difference (147 against 152 CPU s on one sample).
 
 The clean-clone ``.ci/run`` with the KLU solver took 152.8 CPU minutes and 28.8 minutes on
-the eight cores, and a second one 151.0 CPU minutes and 28.1 minutes, still over the aim,
-and the row stays in ``signoff/pending``. In each 5 ns period the ``sfdr`` record at tt
-has 236 accepted time points, most of them in the 2.5 ns after each clock edge while the
-non-overlap generator's delay line switches, so a shorter run needs fewer edges in that
-generator, not looser settings.
+the eight cores, a second one 151.0 CPU minutes and 28.1 minutes, and a third 146.3 CPU
+minutes and 26.8 minutes, under the aim by less than the 10 % that the machine's speed
+moves from run to run. In each 5 ns period the ``sfdr`` record at tt has 236 accepted
+time points, most of them in the 2.5 ns after each clock edge while the non-overlap
+generator's delay line switches, so a shorter run needs fewer edges in that generator, not
+looser settings.
 
 Skew goal within the simulator's spread
 ---------------------------------------

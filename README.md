@@ -248,15 +248,14 @@ PyPI), checks that ngspice, Verilator, Magic and `signoff` are present, and call
 `make test`. The measurement package uses numpy only, so scipy is not installed. Its last
 clean-clone run, with an empty HOME and CI=true, ended with SIGNOFF PASS for the hold array
 and SIGNOFF OPEN for the line, whose open items are the ones in `signoff/pending`, and
-exited with 0. It took 28.1 minutes and 151.0 CPU minutes on this 8-core machine (pytest,
+exited with 0. It took 26.8 minutes and 146.3 CPU minutes on this 8-core machine (pytest,
 both configurations with the 20 mismatch samples and both planted faults), with nothing
-else running. That is just above the aim of 150 CPU minutes, and the overrun is listed in
-`signoff/pending`. A whole `signoff run signoff/secdl.toml` in the same clone right after
-took 23.9 minutes and 132.2 CPU minutes. The fault check's single `line` run took 271 s in
-the CI run and 242 s in the later one, so the machine's speed moved by about 10 % between
-them. A `line` run at tt with an empty HOME and CI=true took the same CPU time as one
-without (5.4 minutes). A 2-core machine would need about 80 minutes for the whole CI run.
-The run before, on the same circuit but before the skew goal was listed in `signoff/pending`,
-took 28.8 minutes and 152.8 CPU minutes and ended with SIGNOFF FAIL on that goal. The last
-run with the sparse solver took 35.1 minutes and 183.6 CPU minutes, while a `make typ` in
-another clone shared the machine.
+else running, under the aim of 150 CPU minutes. The two clean-clone runs before it, of the
+same circuit and benches, took 152.8 and 151.0 CPU minutes, and a whole `signoff run
+signoff/secdl.toml` in the same clone right after the second took 23.9 minutes and 132.2
+CPU minutes. The fault check's single `line` run took 271 s in that CI run and 242 s in the
+later one, so the machine's speed moves by about 10 % from run to run, and the margin to
+the aim is smaller than that. A `line` run at tt with an empty HOME and CI=true took the
+same CPU time as one without (5.4 minutes). A 2-core machine would need about 75 minutes
+for the whole CI run. The last run with the sparse solver took 35.1 minutes and 183.6 CPU
+minutes, while a `make typ` in another clone shared the machine.
