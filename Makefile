@@ -59,5 +59,8 @@ test: build gds
 flow:
 	sh flow/run.sh
 
+logic:
+	$(PYTHON) tests/logic/run.py
+
 clean:
 	rm -rf build
