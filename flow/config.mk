@@ -8,7 +8,7 @@ export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 # corners
 export CORNERS = slow fast
 
-# four flops need no more than the smallest die the power grid reaches
+# a fixed die, wide enough for one met4 and one met5 strap of each supply from the stock grid
 export DIE_AREA = 0 0 50 50
 export CORE_AREA = 5.52 5.44 44.62 43.52
 export PLACE_DENSITY = 0.40
