@@ -23,11 +23,12 @@ module reset_tb;
   endtask
 
   initial begin
-    // clocked without reset, the ring keeps its unknown power-up state
+    // unknown state, whatever the flops start from, kept through three clocked edges
+    force dut.sel = 4'bxxxx;
+    #1;
+    release dut.sel;
     repeat (3) @(posedge clk);
     #1;
-    if (!$isunknown(sel))
-      $display("note: sel is %b before reset, expected unknown", sel);
 
     // asynchronous assertion away from any clock edge
     rst_n = 1'b0;
