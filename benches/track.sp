@@ -65,13 +65,15 @@ xbias ibias vbn vbc vrd vhold vlow vdd 0 bias
 * source still add a faster part.
 .control
 set num_threads=1
-save v(xp0) v(xn0)
+save v(xp0) v(xn0) v(in_p) v(in_n)
 tran 10p 78n
 let xd = v(xp0) - v(xn0)
+let ud = v(in_p) - v(in_n)
 
 * negative level, step at 7.5 ns
 meas tran neg_start avg xd from=7.0n to=7.5n
 meas tran neg_final avg xd from=16.5n to=17.5n
+meas tran neg_input avg ud from=16.5n to=17.5n
 let neg_l20 = neg_final + 0.2*(neg_start - neg_final)
 let neg_l2 = neg_final + 0.02*(neg_start - neg_final)
 meas tran neg_t20 when xd=$&neg_l20 cross=1 from=7.5n to=17.5n
@@ -80,6 +82,7 @@ meas tran neg_t2 when xd=$&neg_l2 cross=1 from=7.5n to=17.5n
 * middle level, step at 37.5 ns
 meas tran mid_start avg xd from=37.0n to=37.5n
 meas tran mid_final avg xd from=46.5n to=47.5n
+meas tran mid_input avg ud from=46.5n to=47.5n
 let mid_l20 = mid_final + 0.2*(mid_start - mid_final)
 let mid_l2 = mid_final + 0.02*(mid_start - mid_final)
 meas tran mid_t20 when xd=$&mid_l20 cross=1 from=37.5n to=47.5n
@@ -88,18 +91,28 @@ meas tran mid_t2 when xd=$&mid_l2 cross=1 from=37.5n to=47.5n
 * positive level, step at 67.5 ns
 meas tran pos_start avg xd from=67.0n to=67.5n
 meas tran pos_final avg xd from=76.5n to=77.5n
+meas tran pos_input avg ud from=76.5n to=77.5n
 let pos_l20 = pos_final + 0.2*(pos_start - pos_final)
 let pos_l2 = pos_final + 0.02*(pos_start - pos_final)
 meas tran pos_t20 when xd=$&pos_l20 cross=1 from=67.5n to=77.5n
 meas tran pos_t2 when xd=$&pos_l2 cross=1 from=67.5n to=77.5n
 
-let tau_neg_ps = 1e12*(neg_t2 - neg_t20)/ln(10)
-let tau_mid_ps = 1e12*(mid_t2 - mid_t20)/ln(10)
-let tau_pos_ps = 1e12*(pos_t2 - pos_t20)/ln(10)
-let track_tau_ps = max(max(tau_neg_ps, tau_mid_ps), tau_pos_ps)
-echo "tau_neg_ps = $&tau_neg_ps"
-echo "tau_mid_ps = $&tau_mid_ps"
-echo "tau_pos_ps = $&tau_pos_ps"
-echo "track_tau_ps = $&track_tau_ps"
+* a switch that never turns on leaves x short of the input, and its tiny swing would give a
+* tiny time constant, so no figure is printed then
+let settle_error = max(max(abs(neg_final - neg_input), abs(mid_final - mid_input)), abs(pos_final - pos_input))
+let settle_error_mv = 1000*settle_error
+echo "settle_error_mv = $&settle_error_mv"
+if settle_error gt 3e-3
+  echo "track: x ends $&settle_error_mv mV away from the input, so no time constant is printed"
+else
+  let tau_neg_ps = 1e12*(neg_t2 - neg_t20)/ln(10)
+  let tau_mid_ps = 1e12*(mid_t2 - mid_t20)/ln(10)
+  let tau_pos_ps = 1e12*(pos_t2 - pos_t20)/ln(10)
+  let track_tau_ps = max(max(tau_neg_ps, tau_mid_ps), tau_pos_ps)
+  echo "tau_neg_ps = $&tau_neg_ps"
+  echo "tau_mid_ps = $&tau_mid_ps"
+  echo "tau_pos_ps = $&tau_pos_ps"
+  echo "track_tau_ps = $&track_tau_ps"
+end
 .endc
 .end
