@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: build typ test clean gds layout picture tolerance crossed
+.PHONY: build typ test clean gds layout picture tolerance crossed supply_step
 
 build: build/ring/ring.so
 
@@ -41,6 +41,11 @@ crossed: build gds
 	-$(SIGNOFF) sim benches/corners/crossed.toml line
 	-$(SIGNOFF) sim benches/corners/crossed.toml sfdr --at vin_pp=0.4
 	-$(SIGNOFF) sim benches/corners/crossed.toml bias
+
+# vhold overshoot after a supply step from 1.8 to 1.98 V, from 18 V/us down to 1.8 mV/us
+supply_step:
+	$(SIGNOFF) sim benches/corners/crossed.toml supply_step --corner tt,ss_cold,ff_hot --at vdd=1.98 \
+	  --at rise_ns=10,20,50,100,200,300,500,1000,2000,5000,10000,20000,50000,100000
 
 typ: build gds
 	$(SIGNOFF) sim signoff/secdl.toml line --corner tt
