@@ -9,7 +9,7 @@ vramp ramp 0 {ramp_us}
 * bench current through a pmos mirror, so that it comes up with the supply and ibias can
 * rise to vdd while the reference branch is off; 1 uA more at 10 us after the ramp
 iref pref 0 dc 10u pwl(0 0 {ramp_us*1u} 10u {ramp_us*1u+10u} 10u {ramp_us*1u+10.001u} 11u)
-xmref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, so the copy is within 0.3 % of 10 uA
 xmout mout pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vibias mout ibias 0
 

@@ -9,7 +9,7 @@ vswing swing 0 {vdd - vstart}
 
 * bench current through a pmos mirror, as in the bias testbench
 iref pref 0 10u
-xmref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, so the copy is within 0.3 % of 10 uA
 xmout mout pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vibias mout ibias 0
 

@@ -17,7 +17,7 @@ cin_n in_n 0 40f
 
 * cell 0: read, clamp, track, step and sample every 30 ns
 * x is taken to vrd in the read, so that each window starts where a real track starts, and the
-* switch stays off for 15 ns, as in the rotation, so that its bootstrap capacitor recharges as
+* switch stays off for 16 ns, as in the rotation, so that its bootstrap capacitor recharges as
 * much as in the line
 vread rd_src 0 pulse(0 {vdd} 0.2n 50p 50p 3.8n 30n 3)
 rread rd_src rd0 100
