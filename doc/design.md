@@ -1,0 +1,123 @@
+# secdl design notes
+
+This page gives the blocks, the benches and the corners outside the locked ones. The front page is the README; the rows at every corner are in the datasheet.
+
+## Blocks
+
+| block | file | content |
+|---|---|---|
+| bootstrap switch | `circuit/bootstrap_switch.spice` | 24 um NMOS switch, 10 x 10 um bootstrap MIM, protected discharge path; its logic runs between `vlow` and `vhold` |
+| hold array | `circuit/hold_array.spice`, drawn by `layout/hold_array.tcl` | eight 1 pF MIMs as 32 units in common centroid, every cell with the same neighbours, vss shields between all units, tracks and phase buses, a dummy ring, 40 um cell and 120 um global clamp PMOS, low-threshold read NMOS to `vrd` |
+| read mux | `circuit/read_mux.spice` | transmission gates from each hold node to the follower gates, `gp` to `gn` reset gate |
+| follower | `circuit/follower.spice` | `nfet_01v8_lvt` followers in deep n-well at 160 uA, cascode sinks, 270 fF output MIMs |
+| non-overlap generator | `circuit/nonoverlap.spice` | delay-line gap, latched clamp release, cross-coupled track and read gates per cell, reset from fixed taps |
+| bias | `circuit/bias.spice` | wide-swing cascode mirrors from `ibias` with a start-up device, `vrd` diode, `vhold` clamp on a replica loop, `vlow` rail |
+| core | `circuit/secdl_core.spice` | the macro: ring bridges, `buf_2` drivers, the six blocks and estimated wire loads outside the array |
+| ring | `rtl/ring.sv` | four-state one-hot ring, rotating upward from `0001` |
+
+Cell k tracks while `sel[k]` is high and is read while `sel[k+3 mod 4]` is high. At each
+rising clock edge `smpb` rises first (the sampling instant). The tracking cell's track
+request is latched while `smpb` is high, so its own clamp opens only after `smpb` has
+risen, from the same clock path, and its `trk` falls after the clamp. The read gate of the
+cell that was read opens, `gp` and `gn` are shorted from the twelfth to the nineteenth stage
+of the delay line, and the next cell's read gate closes after the short. The cell that was
+read is clamped before its input switch closes.
+
+The hold nodes clamp to `vhold`. A 400 uA PMOS feed from vdd supplies it and a PMOS
+follower clamps it to 1.9 times `vz`, an NMOS diode biased near its
+zero-temperature-coefficient current, so the clamp level does not rise at the cold end. An
+amplifier sets the follower's gate on a replica (a twentieth of the feed into a fortieth of
+the clamp) and never sees `vhold` itself. In the `bias` testbench at 1.98 V, `vhold` sits at 1.70 V (ff,
+85 C), 1.73 V (ff, -40 C) and 1.80 V (ss, -40 C). Where the supply is too low for the
+clamp, `vhold` follows vdd (1.785 V at tt, 1.620 V at ss_cold). The `smpb` edge lifts the hold nodes about 0.15 V above `vhold`, so
+this keeps them inside the 1.98 V stress limit. `vrd` comes from an NMOS diode fed with
+20 uA and is highest with slow devices (0.739 V at ss, -40 C). `vlow` sits about 20 mV
+above vss at rest, from a feed into a poly resistor. The switch logic and the `trk` drivers run between
+`vlow` and `vhold`, so no node kicked by an edge passes a rail by more than the limit
+allows. In the core the hold array's `vdd` pin (its wells and global clamp sources) is tied
+to `vhold`. The layout of the array is described in the document Hold array layout, under Floorplan.
+
+## Benches
+
+The benches are plain ngspice decks in `benches/`. Each feeds the input from a 100 ohm
+differential source at 0.9 V common mode, loads each output with four `nfet_01v8` adder
+inputs (W/L = 20), takes the supply from `{vdd}`, holds `rst_n` low for at least two
+periods and discards its first eight output samples. The post scripts use the measurement
+package `secdl_meas`, which reads each output 200 ps before the clock edge.
+
+| bench | stimulus | figures | CPU time per run |
+|---|---|---|---|
+| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `sampling_delay_ps`, `stress_v`, `power_mw`, `carry_over_pct`, `carry_over_spread_pct` | 5.0 min |
+| `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin` | 7.6 min |
+| `sfdr_skew` | as `sfdr`, ring outputs 7, 20 and 13 ps late | as `sfdr` | 7.7 min |
+| `mismatch` | two dc levels, each cell's second sample of each counted, 109 ns | `offset_mv`, `gain_spread_pct` | 2.4 min a sample |
+| `droop` | dc at plus and minus full scale, clock stopped for three periods twice | `droop_mv` | 3.5 min |
+| `noise` | `.noise` in the track, read and reset states, the track state as the differential held charge | `noise_uv` and its parts | under 10 s |
+| `array` | the extracted hold array alone, two levels per cell | `gain_spread_pct` | under 10 s |
+| `bias` | the bias block alone: supply ramp, 1 uA bias step, 200 uA load steps on `vhold` | `vhold_v`, `start_error_mv`, `loop_overshoot_mv`, `dip_mv`, `load_shift_mv` | under 10 s |
+
+The `bias` testbench feeds the bias block alone from a PMOS mirror, with no input or clock,
+and is run by `make crossed`, outside CI.
+CPU times were read with `time` on `signoff sim` runs at tt, two at once beside two other
+simulations on this 8-core machine (`sfdr` at 0.4 Vpp, `droop` at 85 C, `mismatch` with two
+samples); they vary with the corner. The decks use ngspice's KLU solver, which took about a
+third less CPU time than the default sparse solver on the same `mismatch` sample, with the
+same outputs within 0.03 mV.
+A whole clean-clone run of `.ci/run` is timed under CI below.
+
+`stress_v` is the largest gate-source or gate-drain voltage of every device in the eight
+bootstrap switches and every device on x and h, from reset release on. The `line` deck
+starts with hold nodes set apart by `.ic`, as after a long reset, to show that the reset
+state clamps them. An output sample counts as out of order when it lies more than 30 mV
+from the fitted line through the input three periods earlier, or nearer the place of the
+input one period earlier or later, which is where a slipped or swapped cell puts it. The
+input is taken at the fitted sampling delay after each clock edge (0 to 1 ns).
+
+The carry-over figures of `line` come from a fit, for each cell, of `y[n] = g u[n-3] + c
+y[n-1] + m u[n-7] + o` over the counted samples. Here c is the share of the previous output
+sample, read out of the preceding cell through the follower gates, that stays in the next
+one, and m is the share of the cell's own previous sample. `carry_over_pct` is the mean of
+c over the four cells and `carry_over_spread_pct` the largest minus the smallest, both in
+percent of the previous sample. On the ramp and the sine a carry-over c looks like a
+sampling instant -c periods later, so the sampling delay is fitted again together with c.
+The steps after 200 ns give every cell one sample just after the previous output changed
+sign and one just after its own previous sample did. A record that leaves a cell's
+carry-over undetermined stops the post script with an error instead of giving a figure. A
+line with order errors gets no carry-over figures, and the post script says so on its
+error output. The `line.py --print` table lists g, c with its standard error, and m for
+each cell.
+
+Two faults are planted in copies of the project by `signoff run`: two cells' read gates
+crossed in the non-overlap generator (`tests/faults/crossed_read.patch`, caught by
+`function_typ`), and one capacitor unit of the drawn array moved to another cell
+(`tests/faults/moved_unit.patch`, caught by LVS).
+
+## Crossed corners
+
+The locked corners tie the slow process to low supply and cold, and the fast process to
+high supply and heat. `make crossed` runs `line` and `sfdr` (0.4 Vpp) at the crossings that
+the specification's ranges also allow, and the `bias` testbench at every corner, with the
+configuration in `benches/corners/crossed.toml`, outside CI. Every figure below is from
+the last `make crossed` (30.7 minutes and 173 CPU minutes on this machine), on the schematic
+with the extracted hold array.
+
+| corner | process | vdd | temp | passives | order_errors | gain | stress_v | power | carry-over spread | sfdr |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | ss | 1.62 V | 85 C | high | 0 | 0.836 | 1.720 V | 1.55 mW | 0.146 % | 76.69 dBc |
+| ss_cold_high | ss | 1.98 V | -40 C | high | 0 | 0.842 | 1.954 V | 2.74 mW | 0.086 % | 76.39 dBc |
+| ff_cold | ff | 1.98 V | -40 C | low | 0 | 0.811 | 1.961 V | 2.74 mW | 0.070 % | 75.56 dBc |
+| ff_hot_low | ff | 1.62 V | 85 C | low | 0 | 0.803 | 1.738 V | 1.56 mW | 0.112 % | 74.42 dBc |
+| ss_cold_fast_passives | ss | 1.62 V | -40 C | low | 0 | 0.805 | 1.733 V | 1.53 mW | 0.136 % | 77.65 dBc |
+| ff_hot_slow_passives | ff | 1.98 V | 85 C | high | 0 | 0.840 | 1.932 V | 2.86 mW | 0.062 % | 76.03 dBc |
+| sf | sf | 1.8 V | 27 C | typical | 0 | 0.824 | 1.804 V | 2.25 mW | 0.062 % | 76.09 dBc |
+| fs | fs | 1.8 V | 27 C | typical | 0 | 0.825 | 1.929 V | 1.83 mW | 0.047 % | 76.46 dBc |
+
+Every crossing gives lag 3 and meets the stress limit. Before the `vhold` clamp, `vhold`
+sat at vdd wherever thresholds were high, and `stress_v` was 2.105 V at ss_cold_high and
+2.128 V at ff_cold. At those two corners the power rose by 0.75 mW, because the 400 uA feed
+now runs into the clamp, where the old rail sat at vdd and drew almost nothing. The cells'
+shares of the previous output differ by more than 0.1 % at every corner with a 1.62 V
+supply, which is listed with the ss_cold figure in `signoff/pending`. The `bias` testbench
+gives `vhold` at 1.785 V (tt), 1.620 V (ss_cold) and 1.700 V (ff_hot), and at 1.68 to 1.80 V
+wherever the supply is 1.98 V.
+
