@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by readers who had no part in it. They worked
 concrete cases by hand and reported only faults that they could show. The table keeps
 each finding, what was done about it, and the run that covers it. A second reading of
-the plan added case S1, and a review of the first transistor line added items L1 to L7.
+the plan added case S1, a review of the first transistor line added items L1 to L7, and a
+review of the drawn line added items V1 to V7.
 Status names the last run of each covering bench; a row whose
 figure is still unmet at some corner stands in ``signoff/pending``.
 
@@ -157,6 +158,59 @@ figure is still unmet at some corner stands in ``signoff/pending``.
      - One delay from 0 to 1 ns after the clock edge is fitted per run and printed as
        ``sampling_delay_ps``.
      - ``function_typ``, ``sample_order``, known-answer tests
+   * - V1
+     - The bias block has a feedback amplifier (the ``vhold`` replica loop) and a start-up
+       device, and no row showed either. The old start error compared the transient with
+       an operating point that could itself be the dead state.
+     - blocks the specification's check
+     - The ``bias`` testbench runs at every corner in CI. It finds the loop gain from an
+       ac current into ``vz`` without opening the loop, and times the start-up against the
+       end of a long transient, printing no figure where the reference branch does not
+       carry ``ibias``.
+     - ``bias_loop_stability``, ``bias_startup``
+   * - V2
+     - The replica loop rails at ss_cold (1.62 V), so it has no phase margin there. After a
+       supply step from 1.8 to 1.98 V, ``vhold`` follows vdd until the loop comes out of
+       saturation.
+     - blocks ``bias_loop_stability`` as first written
+     - The phase margin is taken at 1.98 V. The testbench prints a margin only where the
+       loop regulates. The supply slew for which ``switch_stress`` holds is stated in the
+       datasheet.
+     - ``bias_loop_stability`` at 1.98 V; ``make supply_step``
+   * - V3
+     - Where the clamp is off, ``vhold`` reaches its band before a 100 us ramp ends, so the
+       start-up time came out negative.
+     - blocks ``bias_startup`` as first written
+     - The figure is zero where the outputs settle with the supply.
+     - ``bias_startup`` at ``ramp_us`` 1 and 100
+   * - V4
+     - On a ramp a cell's gain and its share of the previous output cannot be told apart,
+       and the carry-over sets the bin-7 spurs.
+     - blocks ``model_agreement``
+     - The ``model`` bench runs the ``line`` stimulus itself and fits gain, carry-over,
+       memory and offset per cell from its steps and sine, and the cubic term from its ramp
+       alone.
+     - ``model_agreement``
+   * - V5
+     - The stock sky130hd platform sets no slow or fast Liberty lists, so ``CORNERS = slow
+       fast`` stops the first OpenROAD step.
+     - blocks the flow rows
+     - ``flow/run.sh`` exports ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES`` from the PDK, and
+       the SDC carries the 5 % derate.
+     - ``flow_violations``, ``setup_slack``, ``hold_slack``
+   * - V6
+     - A fault on ``model_agreement`` would rerun the whole model bench at the end of CI.
+     - degrades CI time
+     - The circuit fault that moves a model figure (a quarter-size bootstrap capacitor) is
+       caught by the short ``track_settling`` row at tt.
+     - CI time
+   * - V7
+     - While ``rst_n`` is low both outputs sit near vss, and after release the output and
+       ``vrd`` take tens of nanoseconds to settle.
+     - minor
+     - None in the circuit. The datasheet states the outputs during reset and the settling
+       after release, which the eight discarded samples cover.
+     - ``function_typ``, the datasheet
 
 Status of the covering runs
 ---------------------------
