@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: build typ test clean gds layout picture tolerance crossed supply_step flow logic
+.PHONY: build typ test clean gds layout picture tolerance crossed supply_step flow logic datasheet
 
 build: build/ring/ring.so
 
@@ -66,6 +66,10 @@ flow:
 
 logic:
 	$(PYTHON) tests/logic/run.py
+
+# from the last make test, whose signoff runs it names
+datasheet: picture
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build
