@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: build typ test clean gds layout picture tolerance crossed
+.PHONY: build typ test clean gds layout picture tolerance crossed model
 
 build: build/ring/ring.so
 
@@ -55,6 +55,9 @@ test: build gds
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+model: build gds
+	$(SIGNOFF) sim signoff/secdl.toml model --corner tt
 
 clean:
 	rm -rf build

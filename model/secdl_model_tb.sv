@@ -2,6 +2,7 @@
 
 // Runs coherent sines through the model, one record per line of +records (vin_pp fin_bin),
 // each from reset as the sfdr deck runs them, and writes the output read before every edge.
+// +stall=N holds the clock low for three extra periods after edge N of every record.
 module secdl_model_tb;
 
   localparam real PERIOD = 5.0;
@@ -10,6 +11,7 @@ module secdl_model_tb;
   localparam real READ_MARGIN = 0.2;
   localparam real INPUT_STEP = 0.001;
   localparam int EDGES = 73;
+  localparam int STALL_PERIODS = 3;
 
   logic clk = 0;
   logic rst_n;
@@ -22,25 +24,31 @@ module secdl_model_tb;
 
   secdl_model dut (.clk(clk), .rst_n(rst_n), .in_p(in_p), .in_n(in_n), .out_p(out_p), .out_n(out_n));
 
-  always #(INPUT_STEP) begin
-    real u;
-    u = amplitude * $sin(2.0 * 3.141592653589793 * frequency * ($realtime - start));
-    in_p = 0.9 + 0.5 * u;
-    in_n = 0.9 - 0.5 * u;
+  // input steps centred between the model's integration steps, so the model reads no stale value
+  initial begin
+    #(INPUT_STEP / 2);
+    forever begin
+      real u;
+      u = amplitude * $sin(2.0 * 3.141592653589793 * frequency * ($realtime + INPUT_STEP / 2 - start));
+      in_p = 0.9 + 0.5 * u;
+      in_n = 0.9 - 0.5 * u;
+      #(INPUT_STEP);
+    end
   end
 
   initial begin
     string records, samples, line;
-    int source, sink, count, record;
+    int source, sink, count, record, stall;
     real vin_pp, fin_bin;
 
     if (!$value$plusargs("records=%s", records)) $fatal(1, "no +records=PATH given");
     if (!$value$plusargs("samples=%s", samples)) $fatal(1, "no +samples=PATH given");
+    if (!$value$plusargs("stall=%d", stall)) stall = -1;
     source = $fopen(records, "r");
     if (source == 0) $fatal(1, "cannot open %s", records);
     sink = $fopen(samples, "w");
     if (sink == 0) $fatal(1, "cannot write %s", samples);
-    $fdisplay(sink, "record vin_pp fin_bin edge output_v");
+    $fdisplay(sink, "record vin_pp fin_bin edge time_ns output_v");
 
     record = 0;
     while ($fgets(line, source)) begin
@@ -58,10 +66,12 @@ module secdl_model_tb;
       rst_n = 1;
       #(FIRST_EDGE + PERIOD * 2 - RELEASE - READ_MARGIN);
       for (int index = 0; index < EDGES; index++) begin
-        $fdisplay(sink, "%0d %g %0d %0d %.12e", record, vin_pp, $rtoi(fin_bin), index, out_p - out_n);
+        $fdisplay(sink, "%0d %g %0d %0d %.6f %.12e", record, vin_pp, $rtoi(fin_bin), index,
+                  $realtime - start, out_p - out_n);
         #(READ_MARGIN) clk = 1;
         #(PERIOD / 2) clk = 0;
         #(PERIOD / 2 - READ_MARGIN);
+        if (index == stall) #(STALL_PERIODS * PERIOD);
       end
       #(READ_MARGIN);
       record++;

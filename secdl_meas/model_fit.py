@@ -1,0 +1,233 @@
+import math
+import re
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from .figures import carry_fit
+from .records import DELAY_STEP, MAX_SAMPLING_DELAY, READ_MARGIN, _usable, input_at
+from .samples import _vector
+from .waveform import MeasurementError, column
+
+CELLS = 4
+LAG = 3
+
+PARAMETER_NAMES = (
+    ["common_mode_v", "delay_s", "tau0_s", "tau1_s_per_v", "tau2_s_per_v2", "a3_per_v2"]
+    + [f"gain_{k}" for k in range(CELLS)]
+    + [f"offset_{k}_v" for k in range(CELLS)]
+    + [f"carry_{k}" for k in range(CELLS)]
+    + [f"memory_{k}" for k in range(CELLS)]
+    + [f"droop_{k}_v" for k in range(CELLS)]
+)
+
+
+class LineModelFit(NamedTuple):
+    delay: float
+    a3: float
+    gains: np.ndarray
+    carries: np.ndarray
+    memories: np.ndarray
+    offsets: np.ndarray
+    residual: float
+    rms: float
+    common_mode: float
+
+
+class TrackFit(NamedTuple):
+    tau0: float
+    tau1: float
+    tau2: float
+
+
+def cubic_fit(u, y, cell_of, cells=CELLS, passes=20):
+    """Third-order coefficient a3 of y = G[k] (u + a3 u^3) + O[k], one a3 for all cells. On a
+    slow ramp a cell's carry-over and memory scale its gain and cubic term alike, so this is
+    the third-order coefficient of the sample."""
+    u = _vector(u, "u")
+    y = _vector(y, "y")
+    cell_of = np.asarray(cell_of, dtype=int)
+    if not u.size == y.size == cell_of.size:
+        raise MeasurementError("u, y and cell_of differ in length")
+    if u.size <= 2 * cells + 1:
+        raise MeasurementError(f"{u.size} ramp samples are too few for {2 * cells + 1} terms")
+    for cell in range(cells):
+        if np.unique(u[cell_of == cell]).size < 2:
+            raise MeasurementError(f"cell {cell} has fewer than 2 distinct ramp inputs")
+
+    # one shared cubic term as the first guess, then Gauss-Newton on G, O and a3
+    mask = np.column_stack([cell_of == cell for cell in range(cells)]).astype(float)
+    design = np.column_stack([mask * u[:, None], mask, u ** 3])
+    solution, *_ = np.linalg.lstsq(design, y, rcond=None)
+    gains, offsets = solution[:cells], solution[cells:2 * cells]
+    if np.any(gains == 0):
+        raise MeasurementError("a cell has zero gain on the ramp")
+    a3 = solution[-1] / gains.mean()
+    for _ in range(passes):
+        gain = mask @ gains
+        model = gain * (u + a3 * u ** 3) + mask @ offsets
+        jacobian = np.column_stack([mask * (u + a3 * u ** 3)[:, None], mask, gain * u ** 3])
+        step, *_ = np.linalg.lstsq(jacobian, y - model, rcond=None)
+        gains = gains + step[:cells]
+        offsets = offsets + step[cells:2 * cells]
+        a3 += step[-1]
+        if abs(step[-1]) < 1e-12 * max(1.0, abs(a3)):
+            return float(a3)
+    raise MeasurementError(f"the third-order fit did not settle in {passes} passes")
+
+
+def _fit_at(record, delay, ramp, discard, passes=3):
+    u = input_at(record, delay)
+    y = record.y
+    sampled = record.edges + delay
+    index = np.arange(LAG + CELLS, u.size)
+    taken = index - LAG
+    on_ramp = (sampled[taken] >= ramp[0] + 5e-9) & (sampled[taken] < ramp[1])
+    if np.count_nonzero(on_ramp) < 2 * CELLS + 2:
+        raise MeasurementError(f"{np.count_nonzero(on_ramp)} samples on the ramp")
+    index, taken = index[on_ramp], taken[on_ramp]
+    cell_of = taken % CELLS
+
+    # the third order comes from the ramp alone, with the previous output's share and the
+    # cell's memory taken off; the sine and the steps then separate carry-over from gain,
+    # and the ramp samples, with the cubic term in place, only add to that fit
+    carries = np.zeros(CELLS)
+    memories = np.zeros(CELLS)
+    for _ in range(passes):
+        own = y[index] - carries[cell_of] * y[index - 1] - memories[cell_of] * u[taken - CELLS]
+        a3 = cubic_fit(u[taken], own, cell_of)
+        fit = carry_fit(u + a3 * u ** 3, y, discard=discard, lag=LAG, cells=CELLS)
+        carries, memories = fit.carries, fit.memories
+    return a3, fit
+
+
+def line_model_fit(record, ramp, discard=8, max_delay=MAX_SAMPLING_DELAY, step=DELAY_STEP):
+    """Per-cell gain, carry-over, memory and offset, the common third-order term and the
+    effective sampling delay from a line record (ramp, then sine and steps). The delay is the
+    one with the smallest residual of the whole fit."""
+    if max_delay < 0 or step <= 0:
+        raise MeasurementError("max_delay must not be negative and step must be positive")
+    shortened = _usable(record, max_delay)
+    best = None
+    for delay in np.arange(0.0, max_delay + step / 2, step):
+        a3, fit = _fit_at(shortened, float(delay), ramp, discard)
+        if best is None or fit.residual < best[2].residual:
+            best = (float(delay), a3, fit)
+    delay, a3, fit = best
+
+    counted = shortened.y.size - max(discard, LAG + CELLS)
+    wave = record.waveform
+    common = 0.5 * (column(wave, "v(out_p)") + column(wave, "v(out_n)"))
+    reads = record.edges[discard:] - READ_MARGIN
+    common_mode = float(np.interp(reads, wave["time"], common).mean())
+    return LineModelFit(delay, a3, fit.gains, fit.carries, fit.memories, fit.offsets,
+                        fit.residual, math.sqrt(fit.residual / counted), common_mode)
+
+
+def track_fit(tau_negative, tau_middle, tau_positive, level=0.3):
+    """tau(u) = tau0 + tau1 u + tau2 u^2 through the time constants at -level, 0 and +level."""
+    values = _vector([tau_negative, tau_middle, tau_positive], "time constants")
+    if np.any(values <= 0):
+        raise MeasurementError(f"time constants must be positive, got {values}")
+    if level <= 0:
+        raise MeasurementError(f"level must be positive, got {level}")
+    tau0 = float(tau_middle)
+    tau1 = float((tau_positive - tau_negative) / (2 * level))
+    tau2 = float((tau_positive + tau_negative - 2 * tau_middle) / (2 * level ** 2))
+    return TrackFit(tau0, tau1, tau2)
+
+
+def stall_droop(record, period, held_periods=3, cells=CELLS, lag=LAG):
+    """Change per extra held period of each cell's read-out after a clock stall, against
+    the same cell one rotation earlier, averaged over the stalls that hold the cell. Read-out
+    n comes from the sample taken at edge n - lag, so after the stall at edge s the read-outs
+    s to s + lag - 1 were held through it."""
+    gaps = np.flatnonzero(np.diff(record.edges) > 1.5 * period) + 1
+    if gaps.size == 0:
+        raise MeasurementError("no clock stall in the record")
+    changes = [[] for _ in range(cells)]
+    for first in gaps:
+        stall = round((record.edges[first] - record.edges[first - 1]) / period) - 1
+        if stall != held_periods:
+            raise MeasurementError(f"stall at edge {first} lasts {stall} periods, not {held_periods}")
+        if first < cells or first + lag > record.y.size:
+            raise MeasurementError(f"stall at edge {first} leaves too few read-outs around it")
+        for n in range(first, first + lag):
+            changes[(n - lag) % cells].append((record.y[n] - record.y[n - cells]) / held_periods)
+    missing = [cell for cell in range(cells) if not changes[cell]]
+    if missing:
+        raise MeasurementError(f"no stall holds cell {missing[0]}")
+    return np.array([np.mean(values) for values in changes])
+
+
+def model_parameters(line, track, droop):
+    """The model's parameter set. Its sampling delay puts the effective sampling instant of
+    the line fit after the track lag of tau0."""
+    values = {
+        "common_mode_v": line.common_mode,
+        "delay_s": line.delay + track.tau0,
+        "tau0_s": track.tau0,
+        "tau1_s_per_v": track.tau1,
+        "tau2_s_per_v2": track.tau2,
+        "a3_per_v2": line.a3,
+    }
+    for cell in range(CELLS):
+        values[f"gain_{cell}"] = float(line.gains[cell])
+        values[f"offset_{cell}_v"] = float(line.offsets[cell])
+        values[f"carry_{cell}"] = float(line.carries[cell])
+        values[f"memory_{cell}"] = float(line.memories[cell])
+        values[f"droop_{cell}_v"] = float(droop[cell])
+    return values
+
+
+def write_parameters(path, values):
+    missing = [name for name in PARAMETER_NAMES if name not in values]
+    if missing:
+        raise MeasurementError(f"parameter {missing[0]} missing")
+    extra = sorted(set(values) - set(PARAMETER_NAMES))
+    if extra:
+        raise MeasurementError(f"unknown parameter {extra[0]}")
+    lines = [f"{name} {values[name]:.12e}" for name in PARAMETER_NAMES]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """Read a parameter file as the model does: name value per line, # starts a comment."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read parameters ({error.strerror})") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in PARAMETER_NAMES:
+            raise MeasurementError(f"{path}:{number}: expected 'name value', got '{line}'")
+        if fields[0] in values:
+            raise MeasurementError(f"{path}:{number}: {fields[0]} given twice")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: '{fields[1]}' is not a number") from None
+    missing = [name for name in PARAMETER_NAMES if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: parameter {missing[0]} missing")
+    return values
+
+
+def printed_figure(text, name):
+    """The number printed last as 'name = number' in a simulator log."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.MULTILINE)
+    found = pattern.findall(text)
+    if not found:
+        raise MeasurementError(f"{name} is not printed")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasurementError(f"{name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} = {found[-1]}")
+    return value

@@ -1,0 +1,242 @@
+import numpy as np
+import pytest
+from line_stimulus import line_level
+from wrdata import write_wrdata
+
+from secdl_meas import MeasurementError, Record, clocked_record
+from secdl_meas.model_fit import (PARAMETER_NAMES, cubic_fit, line_model_fit, model_parameters,
+                                  printed_figure, read_parameters, stall_droop, track_fit,
+                                  write_parameters)
+
+PERIOD = 5e-9
+SMPB_DELAY = 100e-12
+RAMP = (40e-9, 120e-9)
+GAINS = [0.8260, 0.8262, 0.8258, 0.8261]
+CARRIES = [-0.0086, -0.0083, -0.0081, -0.0082]
+MEMORIES = [0.0005, 0.0002, -0.0001, 0.0004]
+OFFSETS = [-0.0001, -0.0002, 0.0003, 0.0002]
+A3 = -0.02
+
+
+def pulse(time, crossings, width, rise=20e-12):
+    level = np.zeros(time.size)
+    for start in crossings - rise / 2:
+        up = np.clip((time - start) / rise, 0.0, 1.0)
+        down = np.clip((time - start - width) / rise, 0.0, 1.0)
+        level = np.maximum(level, up - down)
+    return 1.8 * level
+
+
+def line_case(tmp_path, gains=GAINS, carries=CARRIES, memories=MEMORIES, offsets=OFFSETS,
+              a3=A3, true_delay=185e-12, common=0.95):
+    """The line stimulus through the model's equations, cell k taking the samples of the
+    edges n with n mod 4 = k."""
+    edges = 17.5e-9 + PERIOD * np.arange(50)
+    grid = np.concatenate([np.arange(0.0, edges[-1] + 2e-9, 10e-12), edges, edges + SMPB_DELAY])
+    time = np.unique(np.round(grid, 15))
+    taken = line_level((edges + SMPB_DELAY + true_delay) * 1e9)
+
+    held = np.zeros(edges.size)
+    output = np.zeros(time.size)
+    for n in range(7, edges.size):
+        cell = (n - 3) % 4
+        q = taken[n - 3]
+        held[n] = (gains[cell] * (q + a3 * q ** 3) + carries[cell] * held[n - 1]
+                   + memories[cell] * taken[n - 7] + offsets[cell])
+        output[(time > edges[n - 1]) & (time <= edges[n])] = held[n]
+
+    path = tmp_path / "line.txt"
+    write_wrdata(path, {
+        "time": time,
+        "v(vd)": line_level(time * 1e9),
+        "v(clk)": pulse(time, edges, PERIOD / 2),
+        "v(out_p)": common + output / 2,
+        "v(out_n)": common - output / 2,
+        "v(xdut.smpb)": pulse(time, edges + SMPB_DELAY, 300e-12),
+    })
+    return path
+
+
+def fitted(path):
+    return line_model_fit(clocked_record(path, 0.0), RAMP)
+
+
+# line fit
+
+def test_line_fit_known_cells(tmp_path):
+    result = fitted(line_case(tmp_path))
+    assert result.delay == pytest.approx(285e-12, abs=1e-15)
+    assert result.a3 == pytest.approx(A3, rel=0.002)
+    assert result.gains == pytest.approx(GAINS, abs=2e-6)
+    assert result.carries == pytest.approx(CARRIES, abs=2e-5)
+    assert result.memories == pytest.approx(MEMORIES, abs=2e-5)
+    assert result.offsets == pytest.approx(OFFSETS, abs=2e-6)
+    assert result.common_mode == pytest.approx(0.95, abs=1e-9)
+    assert result.rms < 1e-6
+
+
+def test_line_fit_follows_swapped_cells(tmp_path):
+    order = [0, 2, 1, 3]
+    swapped = [[values[k] for k in order] for values in (GAINS, CARRIES, MEMORIES, OFFSETS)]
+    result = fitted(line_case(tmp_path, *swapped))
+    assert result.gains == pytest.approx(swapped[0], abs=2e-6)
+    assert result.carries == pytest.approx(swapped[1], abs=2e-5)
+    assert result.offsets == pytest.approx(swapped[3], abs=2e-6)
+
+
+def test_line_fit_sees_a_halved_gain(tmp_path):
+    gains = [GAINS[0], GAINS[1] / 2, GAINS[2], GAINS[3]]
+    result = fitted(line_case(tmp_path, gains=gains))
+    assert result.gains == pytest.approx(gains, abs=2e-6)
+
+
+def test_line_fit_third_order_sign(tmp_path):
+    assert fitted(line_case(tmp_path, a3=0.03)).a3 == pytest.approx(0.03, rel=0.002)
+
+
+def test_line_fit_without_the_ramp_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="ramp"):
+        line_model_fit(clocked_record(line_case(tmp_path), 0.0), (300e-9, 320e-9))
+
+
+def test_line_fit_missing_record_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        fitted(tmp_path / "absent.txt")
+
+
+def test_line_fit_garbled_record_fails(tmp_path):
+    path = line_case(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        fitted(path)
+
+
+def test_cubic_fit_known_answer():
+    u = np.linspace(-0.3, 0.3, 24)
+    cells = np.arange(u.size) % 4
+    gains = np.array([0.82, 0.83, 0.81, 0.825])
+    y = gains[cells] * (u + 0.05 * u ** 3) + 0.001 * cells
+    assert cubic_fit(u, y, cells) == pytest.approx(0.05, rel=0.01)
+
+
+# track time constant
+
+def test_track_fit_known_answer():
+    tau = lambda u: 200e-12 + 50e-12 * u + 300e-12 * u ** 2
+    result = track_fit(tau(-0.3), tau(0.0), tau(0.3))
+    assert result.tau0 == pytest.approx(200e-12)
+    assert result.tau1 == pytest.approx(50e-12)
+    assert result.tau2 == pytest.approx(300e-12)
+
+
+def test_track_fit_swapped_levels_turn_the_slope():
+    assert track_fit(215e-12, 200e-12, 185e-12).tau1 == pytest.approx(-50e-12)
+
+
+@pytest.mark.parametrize("taus", [(0.0, 200e-12, 210e-12), (200e-12, -1e-12, 210e-12)])
+def test_track_fit_rejects_non_positive(taus):
+    with pytest.raises(MeasurementError):
+        track_fit(*taus)
+
+
+# droop after a clock stall
+
+def stall_record(droops, level=0.3, stalls=(9, 23)):
+    """Read-outs of a DC level with stalls of three periods before the given edges."""
+    gaps = np.zeros(36)
+    for first in stalls:
+        gaps[first:] += 3 * PERIOD
+    edges = 12.5e-9 + PERIOD * np.arange(36) + gaps
+    y = np.full(edges.size, 0.82 * level)
+    for first in stalls:
+        for n in range(first, first + 3):
+            y[n] += 3 * droops[(n - 3) % 4]
+    return Record(edges, edges + 100e-12, np.full(edges.size, level), y, {})
+
+
+def test_stall_droop_known_answer():
+    droops = np.array([1e-5, -2e-5, 3e-5, -4e-5])
+    assert stall_droop(stall_record(droops), PERIOD) == pytest.approx(droops, abs=1e-12)
+
+
+def test_stall_droop_other_order():
+    droops = np.array([-4e-5, 3e-5, -2e-5, 1e-5])
+    assert stall_droop(stall_record(droops), PERIOD) == pytest.approx(droops, abs=1e-12)
+
+
+def test_stall_droop_needs_every_cell():
+    with pytest.raises(MeasurementError, match="cell"):
+        stall_droop(stall_record(np.zeros(4), stalls=(9,)), PERIOD)
+
+
+def test_stall_droop_needs_a_stall():
+    with pytest.raises(MeasurementError, match="stall"):
+        stall_droop(stall_record(np.zeros(4), stalls=()), PERIOD)
+
+
+# parameter file
+
+def parameter_set():
+    return {name: 0.001 * index for index, name in enumerate(PARAMETER_NAMES)}
+
+
+def test_parameters_round_trip(tmp_path):
+    values = parameter_set()
+    write_parameters(tmp_path / "p.txt", values)
+    assert read_parameters(tmp_path / "p.txt") == pytest.approx(values, abs=1e-15)
+
+
+def test_parameters_comments_and_blank_lines(tmp_path):
+    values = parameter_set()
+    text = "# fitted\n\n" + "\n".join(f"{k} {v}  # note" for k, v in values.items()) + "\n"
+    (tmp_path / "p.txt").write_text(text)
+    assert read_parameters(tmp_path / "p.txt") == pytest.approx(values)
+
+
+def test_parameters_missing_name_fails(tmp_path):
+    values = parameter_set()
+    del values["carry_2"]
+    with pytest.raises(MeasurementError, match="carry_2"):
+        write_parameters(tmp_path / "p.txt", values)
+    (tmp_path / "p.txt").write_text("".join(f"{k} {v}\n" for k, v in values.items()))
+    with pytest.raises(MeasurementError, match="carry_2"):
+        read_parameters(tmp_path / "p.txt")
+
+
+@pytest.mark.parametrize("line", ["gain_0 0.8 0.9", "gain_0 x", "gain_9 0.8", "gain_0"])
+def test_parameters_garbled_line_fails(tmp_path, line):
+    values = parameter_set()
+    text = "".join(f"{k} {v}\n" for k, v in values.items() if k != "gain_0") + line + "\n"
+    (tmp_path / "p.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        read_parameters(tmp_path / "p.txt")
+
+
+def test_parameters_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_parameters(tmp_path / "absent.txt")
+
+
+def test_model_parameters_put_the_track_lag_into_the_delay():
+    class Line:
+        delay, a3, common_mode = 285e-12, -0.02, 0.95
+        gains, carries, memories, offsets = GAINS, CARRIES, MEMORIES, OFFSETS
+    values = model_parameters(Line, track_fit(240e-12, 250e-12, 270e-12), np.zeros(4))
+    assert values["delay_s"] == pytest.approx(535e-12)
+    assert values["gain_2"] == GAINS[2]
+    assert set(values) == set(PARAMETER_NAMES)
+
+
+# printed figures
+
+def test_printed_figure_takes_the_last():
+    assert printed_figure("tau_mid_ps = 240\nx = 1\ntau_mid_ps = 250.5\n", "tau_mid_ps") == 250.5
+
+
+@pytest.mark.parametrize("text", ["", "tau_mid_ps_extra = 3\n", "tau_mid_ps = nan\n",
+                                  "tau_mid_ps = abc\n"])
+def test_printed_figure_missing_or_garbled_fails(text):
+    with pytest.raises(MeasurementError):
+        printed_figure(text, "tau_mid_ps")
