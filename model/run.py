@@ -43,11 +43,23 @@ class RunError(RuntimeError):
     pass
 
 
+def expanded(path, root):
+    """Text of a bench file with every $ROOT include inlined and $ROOT put in place, as the
+    simulator reads no $ROOT inside the ring's model card."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("$ROOT/"):
+            lines.append(expanded(root / fields[1][len("$ROOT/"):], root))
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return "\n".join(lines)
+
+
 def bench_body(path, root):
-    """A bench file without its title line and .end, with $ROOT in place."""
-    lines = Path(path).read_text().splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join(body).replace("$ROOT", str(root))
+    """A bench without its title line and .end, includes inlined."""
+    lines = expanded(path, root).splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
 def write_decks(folder, root, header, netlist, vin_pp, fin_bin):
@@ -56,8 +68,8 @@ def write_decks(folder, root, header, netlist, vin_pp, fin_bin):
     decks = {
         "line": ("model line: ramp, bin-8 sine and steps", bench_body("benches/line.sp", root)),
         "sine": ("model sine: coherent sine through the whole line",
-                 f".include {root}/benches/ring.inc\n"
-                 + bench_body("benches/sfdr_body.inc", root)
+                 expanded(root / "benches" / "ring.inc", root) + "\n"
+                 + expanded(root / "benches" / "sfdr_body.inc", root)
                  + f"\n.param vin_pp={vin_pp} fin_bin={fin_bin}"),
         "stall": ("model stall: clock held for three periods at the corner's temperature",
                   bench_body("benches/droop.sp", root)),
@@ -145,7 +157,9 @@ def run_model(folder, root, parameters, records):
 
 
 def spectrum_dbc(samples, fundamental):
+    """One-sided spectrum against the fundamental, scaled as secdl_meas.sfdr scales it."""
     power = np.abs(np.fft.rfft(samples)) ** 2
+    power[1:samples.size // 2] *= 2.0
     return 10 * np.log10(np.maximum(power, 1e-300) / power[fundamental])
 
 
@@ -157,6 +171,8 @@ def report(line, values):
     print(f"tau1_ps_per_v = {values['tau1_s_per_v'] * 1e12:.2f}")
     print(f"tau2_ps_per_v2 = {values['tau2_s_per_v2'] * 1e12:.2f}")
     print(f"a3_pct_per_v2 = {values['a3_per_v2'] * 100:.4f}")
+    print(f"a3_ramp_pct_per_v2 = {line.ramp_a3 * 100:.4f}")
+    print(f"curvature_ps2 = {line.curvature * 1e24:.0f}")
     for cell in range(CELLS):
         print(f"gain_{cell} = {values[f'gain_{cell}']:.6f}")
         print(f"offset_{cell}_mv = {values[f'offset_{cell}_v'] * 1e3:.4f}")

@@ -5,7 +5,6 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .figures import carry_fit
 from .records import DELAY_STEP, MAX_SAMPLING_DELAY, READ_MARGIN, _usable, input_at
 from .samples import _vector
 from .waveform import MeasurementError, column
@@ -22,10 +21,15 @@ PARAMETER_NAMES = (
     + [f"droop_{k}_v" for k in range(CELLS)]
 )
 
+# half-width of the second difference that gives the input's curvature
+CURVATURE_STEP = 50e-12
+
 
 class LineModelFit(NamedTuple):
     delay: float
     a3: float
+    ramp_a3: float
+    curvature: float
     gains: np.ndarray
     carries: np.ndarray
     memories: np.ndarray
@@ -77,51 +81,96 @@ def cubic_fit(u, y, cell_of, cells=CELLS, passes=20):
     raise MeasurementError(f"the third-order fit did not settle in {passes} passes")
 
 
-def _fit_at(record, delay, ramp, discard, passes=3):
+class JointFit(NamedTuple):
+    gains: np.ndarray
+    carries: np.ndarray
+    memory: float
+    offsets: np.ndarray
+    curvature: float
+    a3: float
+    residual: float
+
+
+def joint_fit(u, curvature, y, discard=8, lag=LAG, cells=CELLS):
+    """Fit y[n] = g (u + a3 u^3) + c y[n-1] + o per cell, where sample n is read out of cell
+    (n - lag) mod cells and u is the input it took, plus, for all cells alike, m times the
+    same cell's previous input and k times the input's curvature at the sampling instant."""
+    u, curvature, y = (_vector(values, name) for values, name in
+                       ((u, "u"), (curvature, "curvature"), (y, "y")))
+    if not u.size == curvature.size == y.size:
+        raise MeasurementError("u, curvature and y differ in length")
+    n = np.arange(max(discard, lag + cells), y.size)
+    cell_of = (n - lag) % cells
+    mask = np.column_stack([cell_of == cell for cell in range(cells)]).astype(float)
+    if np.any(mask.sum(axis=0) < 6):
+        raise MeasurementError(f"{n.size} samples leave a cell fewer than 6")
+    taken = u[n - lag]
+    design = np.column_stack([mask * taken[:, None], mask * y[n - 1][:, None], mask,
+                              u[n - lag - cells], curvature[n - lag], taken ** 3])
+    norms = np.linalg.norm(design, axis=0)
+    if np.any(norms == 0):
+        raise MeasurementError("a term of the fit is zero over the record")
+    scaled = design / norms
+    if np.linalg.matrix_rank(scaled, tol=1e-6) < design.shape[1]:
+        raise MeasurementError("the record cannot tell gain, carry-over, memory, curvature "
+                               "and third order apart")
+    solution, *_ = np.linalg.lstsq(scaled, y[n], rcond=None)
+    solution = solution / norms
+    residual = float(np.sum((y[n] - design @ solution) ** 2))
+    gains = solution[:cells]
+    if np.any(gains == 0):
+        raise MeasurementError("a cell has zero gain")
+    return JointFit(gains, solution[cells:2 * cells], float(solution[3 * cells]),
+                    solution[2 * cells:3 * cells], float(solution[3 * cells + 1]),
+                    float(solution[-1] / gains.mean()), residual)
+
+
+def _curvature(record, delay):
+    """Second difference of the input around each sampling instant, V/s^2."""
+    h = CURVATURE_STEP
+    return (input_at(record, delay + h) - 2 * input_at(record, delay)
+            + input_at(record, delay - h)) / h ** 2
+
+
+def ramp_third_order(record, delay, ramp):
+    """Third-order coefficient from the ramp alone, cells' gains and offsets apart."""
     u = input_at(record, delay)
-    y = record.y
     sampled = record.edges + delay
-    index = np.arange(LAG + CELLS, u.size)
+    index = np.arange(LAG, u.size)
     taken = index - LAG
     on_ramp = (sampled[taken] >= ramp[0] + 5e-9) & (sampled[taken] < ramp[1])
     if np.count_nonzero(on_ramp) < 2 * CELLS + 2:
         raise MeasurementError(f"{np.count_nonzero(on_ramp)} samples on the ramp")
-    index, taken = index[on_ramp], taken[on_ramp]
-    cell_of = taken % CELLS
-
-    # the third order comes from the ramp alone, with the previous output's share and the
-    # cell's memory taken off; the sine and the steps then separate carry-over from gain,
-    # and the ramp samples, with the cubic term in place, only add to that fit
-    carries = np.zeros(CELLS)
-    memories = np.zeros(CELLS)
-    for _ in range(passes):
-        own = y[index] - carries[cell_of] * y[index - 1] - memories[cell_of] * u[taken - CELLS]
-        a3 = cubic_fit(u[taken], own, cell_of)
-        fit = carry_fit(u + a3 * u ** 3, y, discard=discard, lag=LAG, cells=CELLS)
-        carries, memories = fit.carries, fit.memories
-    return a3, fit
+    return cubic_fit(u[taken[on_ramp]], record.y[index[on_ramp]], taken[on_ramp] % CELLS)
 
 
 def line_model_fit(record, ramp, discard=8, max_delay=MAX_SAMPLING_DELAY, step=DELAY_STEP):
-    """Per-cell gain, carry-over, memory and offset, the common third-order term and the
-    effective sampling delay from a line record (ramp, then sine and steps). The delay is the
-    one with the smallest residual of the whole fit."""
+    """Per-cell gain, carry-over and offset, the common memory, curvature and third-order
+    terms, and the effective sampling delay from a line record (ramp, sine and steps). The
+    delay is the one with the smallest residual. The third order of the ramp alone is given
+    beside the fitted one."""
     if max_delay < 0 or step <= 0:
         raise MeasurementError("max_delay must not be negative and step must be positive")
-    shortened = _usable(record, max_delay)
+
+    # the curvature reaches one step beyond the delay
+    shortened = _usable(record, max_delay + CURVATURE_STEP)
+    if shortened.edges.size == 0 or shortened.edges[0] - CURVATURE_STEP < record.waveform["time"][0]:
+        raise MeasurementError("the record leaves no room around its first sampling instant")
     best = None
     for delay in np.arange(0.0, max_delay + step / 2, step):
-        a3, fit = _fit_at(shortened, float(delay), ramp, discard)
-        if best is None or fit.residual < best[2].residual:
-            best = (float(delay), a3, fit)
-    delay, a3, fit = best
+        fit = joint_fit(input_at(shortened, delay), _curvature(shortened, delay), shortened.y,
+                        discard=discard)
+        if best is None or fit.residual < best[1].residual:
+            best = (float(delay), fit)
+    delay, fit = best
 
     counted = shortened.y.size - max(discard, LAG + CELLS)
     wave = record.waveform
     common = 0.5 * (column(wave, "v(out_p)") + column(wave, "v(out_n)"))
     reads = record.edges[discard:] - READ_MARGIN
     common_mode = float(np.interp(reads, wave["time"], common).mean())
-    return LineModelFit(delay, a3, fit.gains, fit.carries, fit.memories, fit.offsets,
+    return LineModelFit(delay, fit.a3, ramp_third_order(shortened, delay, ramp), fit.curvature,
+                        fit.gains, fit.carries, np.full(CELLS, fit.memory), fit.offsets,
                         fit.residual, math.sqrt(fit.residual / counted), common_mode)
 
 

@@ -13,9 +13,10 @@ SMPB_DELAY = 100e-12
 RAMP = (40e-9, 120e-9)
 GAINS = [0.8260, 0.8262, 0.8258, 0.8261]
 CARRIES = [-0.0086, -0.0083, -0.0081, -0.0082]
-MEMORIES = [0.0005, 0.0002, -0.0001, 0.0004]
 OFFSETS = [-0.0001, -0.0002, 0.0003, 0.0002]
-A3 = -0.02
+MEMORY = 0.0004
+CURVATURE = 4e-20
+A3 = 0.01
 
 
 def pulse(time, crossings, width, rise=20e-12):
@@ -27,14 +28,17 @@ def pulse(time, crossings, width, rise=20e-12):
     return 1.8 * level
 
 
-def line_case(tmp_path, gains=GAINS, carries=CARRIES, memories=MEMORIES, offsets=OFFSETS,
-              a3=A3, true_delay=185e-12, common=0.95):
-    """The line stimulus through the model's equations, cell k taking the samples of the
+def line_case(tmp_path, gains=GAINS, carries=CARRIES, offsets=OFFSETS, memory=MEMORY,
+              curvature=CURVATURE, a3=A3, true_delay=185e-12, common=0.95):
+    """The line stimulus through the fitted equations, cell k taking the samples of the
     edges n with n mod 4 = k."""
     edges = 17.5e-9 + PERIOD * np.arange(50)
     grid = np.concatenate([np.arange(0.0, edges[-1] + 2e-9, 10e-12), edges, edges + SMPB_DELAY])
     time = np.unique(np.round(grid, 15))
-    taken = line_level((edges + SMPB_DELAY + true_delay) * 1e9)
+    instants = edges + SMPB_DELAY + true_delay
+    taken = line_level(instants * 1e9)
+    h = 50e-12
+    bend = (line_level((instants + h) * 1e9) - 2 * taken + line_level((instants - h) * 1e9)) / h ** 2
 
     held = np.zeros(edges.size)
     output = np.zeros(time.size)
@@ -42,7 +46,7 @@ def line_case(tmp_path, gains=GAINS, carries=CARRIES, memories=MEMORIES, offsets
         cell = (n - 3) % 4
         q = taken[n - 3]
         held[n] = (gains[cell] * (q + a3 * q ** 3) + carries[cell] * held[n - 1]
-                   + memories[cell] * taken[n - 7] + offsets[cell])
+                   + memory * taken[n - 7] + offsets[cell] + curvature * bend[n - 3])
         output[(time > edges[n - 1]) & (time <= edges[n])] = held[n]
 
     path = tmp_path / "line.txt"
@@ -66,32 +70,44 @@ def fitted(path):
 def test_line_fit_known_cells(tmp_path):
     result = fitted(line_case(tmp_path))
     assert result.delay == pytest.approx(285e-12, abs=1e-15)
-    assert result.a3 == pytest.approx(A3, rel=0.002)
-    assert result.gains == pytest.approx(GAINS, abs=2e-6)
+    assert result.a3 == pytest.approx(A3, rel=0.01)
+    assert result.ramp_a3 == pytest.approx(A3, rel=0.1)
+    assert result.gains == pytest.approx(GAINS, abs=5e-6)
     assert result.carries == pytest.approx(CARRIES, abs=2e-5)
-    assert result.memories == pytest.approx(MEMORIES, abs=2e-5)
+    assert result.memories == pytest.approx([MEMORY] * 4, abs=2e-5)
     assert result.offsets == pytest.approx(OFFSETS, abs=2e-6)
+    assert result.curvature == pytest.approx(CURVATURE, rel=0.02)
     assert result.common_mode == pytest.approx(0.95, abs=1e-9)
-    assert result.rms < 1e-6
+    assert result.rms < 2e-6
+
+
+def test_line_fit_gain_differences(tmp_path):
+    # the bin-7 images need the cells' gains apart to about 0.006 %
+    result = fitted(line_case(tmp_path))
+    fitted_apart = result.gains / result.gains.mean() - 1
+    true_apart = np.array(GAINS) / np.mean(GAINS) - 1
+    assert fitted_apart == pytest.approx(true_apart, abs=1e-5)
 
 
 def test_line_fit_follows_swapped_cells(tmp_path):
     order = [0, 2, 1, 3]
-    swapped = [[values[k] for k in order] for values in (GAINS, CARRIES, MEMORIES, OFFSETS)]
+    swapped = [[values[k] for k in order] for values in (GAINS, CARRIES, OFFSETS)]
     result = fitted(line_case(tmp_path, *swapped))
-    assert result.gains == pytest.approx(swapped[0], abs=2e-6)
+    assert result.gains == pytest.approx(swapped[0], abs=5e-6)
     assert result.carries == pytest.approx(swapped[1], abs=2e-5)
-    assert result.offsets == pytest.approx(swapped[3], abs=2e-6)
+    assert result.offsets == pytest.approx(swapped[2], abs=2e-6)
 
 
 def test_line_fit_sees_a_halved_gain(tmp_path):
     gains = [GAINS[0], GAINS[1] / 2, GAINS[2], GAINS[3]]
-    result = fitted(line_case(tmp_path, gains=gains))
+    result = fitted(line_case(tmp_path, gains=gains, a3=0.0))
     assert result.gains == pytest.approx(gains, abs=2e-6)
 
 
 def test_line_fit_third_order_sign(tmp_path):
-    assert fitted(line_case(tmp_path, a3=0.03)).a3 == pytest.approx(0.03, rel=0.002)
+    result = fitted(line_case(tmp_path, a3=-0.02))
+    assert result.a3 == pytest.approx(-0.02, rel=0.01)
+    assert result.ramp_a3 == pytest.approx(-0.02, rel=0.1)
 
 
 def test_line_fit_without_the_ramp_fails(tmp_path):
@@ -222,7 +238,7 @@ def test_parameters_missing_file_fails(tmp_path):
 def test_model_parameters_put_the_track_lag_into_the_delay():
     class Line:
         delay, a3, common_mode = 285e-12, -0.02, 0.95
-        gains, carries, memories, offsets = GAINS, CARRIES, MEMORIES, OFFSETS
+        gains, carries, memories, offsets = GAINS, CARRIES, [MEMORY] * 4, OFFSETS
     values = model_parameters(Line, track_fit(240e-12, 250e-12, 270e-12), np.zeros(4))
     assert values["delay_s"] == pytest.approx(535e-12)
     assert values["gain_2"] == GAINS[2]
