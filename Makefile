@@ -58,6 +58,7 @@ test: build gds
 
 model: build gds
 	$(SIGNOFF) sim signoff/secdl.toml model --corner tt
+	@grep -h -E '^[a-z0-9_]+ = ' build/signoff/secdl.sim.model/spec/model/tt*/command.log
 
 clean:
 	rm -rf build

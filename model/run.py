@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import csv
 import os
 import resource
@@ -21,7 +20,6 @@ DISCARD = 8
 POINTS = 64
 LINE_RELEASE = 16e-9
 LINE_RAMP = (40e-9, 120e-9)
-LINE_SINE_START = 120e-9
 SINE_RELEASE = 11e-9
 STALL_RELEASE = 11e-9
 TRACK_LEVEL = 0.3
@@ -117,7 +115,7 @@ def transistor_sfdr(path, fundamental):
 
 def fit(folder):
     line = line_model_fit(clocked_record(folder / "line" / "line.txt", LINE_RELEASE),
-                          LINE_RAMP, LINE_SINE_START, discard=DISCARD)
+                          LINE_RAMP, discard=DISCARD)
     log = (folder / "track" / "run.log").read_text(errors="replace")
     taus = [printed_figure(log, f"tau_{level}_ps") * 1e-12 for level in ("neg", "mid", "pos")]
     track = track_fit(*taus, level=TRACK_LEVEL)
@@ -219,22 +217,17 @@ def evaluate(folder, root, vin_pp, fin_bin):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--fit-only", action="store_true",
-                        help="fit and run the model on the transistor records already in SIGNOFF_DIR")
-    args = parser.parse_args()
     root = Path.cwd().resolve()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     vin_pp = float(os.environ["SIGNOFF_VIN_PP"])
     fin_bin = int(os.environ["SIGNOFF_FIN_BIN"])
     start = time.monotonic()
     try:
-        if not args.fit_only:
-            names = write_decks(folder, root, os.environ["SIGNOFF_HEADER"],
-                                os.environ["SIGNOFF_NETLIST"], vin_pp, fin_bin)
-            simulate(folder, names)
+        names = write_decks(folder, root, os.environ["SIGNOFF_HEADER"],
+                            os.environ["SIGNOFF_NETLIST"], vin_pp, fin_bin)
+        simulate(folder, names)
         evaluate(folder, root, vin_pp, fin_bin)
-    except (MeasurementError, RunError, OSError) as error:
+    except (MeasurementError, RunError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
     finally:
