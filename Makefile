@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: build typ test clean gds layout picture tolerance crossed supply_step flow logic datasheet
+.PHONY: build typ test clean gds layout picture tolerance crossed supply_step model flow logic datasheet
 
 build: build/ring/ring.so
 
@@ -60,6 +60,10 @@ test: build gds
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+model: build gds
+	$(SIGNOFF) sim signoff/secdl.toml model --corner tt
+	@grep -h -E '^[a-z0-9_]+ = ' build/signoff/secdl.sim.model/spec/model/tt*/command.log
 
 flow:
 	sh flow/run.sh
