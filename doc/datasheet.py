@@ -98,47 +98,52 @@ def figure_text(value):
 
 
 def rows_table(runs):
-    """Every row at every corner: limit, figure, margin, source and the bench run."""
-    lines = ["| row | where | limit | figure | unit | margin | source | run |",
+    """Every row at every corner: limit, figure, margin, source and the bench that ran it. A
+    three-sigma row gives the mean less and plus three sigma, shown as a range."""
+    lines = ["| row | where | limit | figure | unit | margin | source | bench |",
              "|---|---|---|---|---|---|---|---|"]
     missing = []
     for config, run in runs:
         limits = read_limits(config)
         values, _ = read_values(run)
-        by_row = {}
+        grouped = {}
         for value in values:
-            by_row.setdefault(value["row"], []).append(value)
+            grouped.setdefault(value["row"], {}).setdefault(value["where"], []).append(value)
         for name, row in limits.items():
-            measured = by_row.get(name)
-            if not measured:
+            places = grouped.get(name)
+            label = f"{name} (stretch)" if row.get("stretch") else name
+            if not places:
                 missing.append(name)
-                lines.append(f"| {name} | | {limit_text(row)} | not measured | {row.get('unit', '')} "
-                             f"| | | |")
+                lines.append(f"| {label} | | {limit_text(row)} | not measured | "
+                             f"{row.get('unit', '')} | | | |")
                 continue
-            kind = "stretch" if row.get("stretch") else "binding"
-            for value in measured:
-                number = float(value["value"])
+            for where, measured in places.items():
+                numbers = sorted(float(value["value"]) for value in measured)
+                shown = " to ".join(figure_text(number) for number in
+                                    (numbers if len(numbers) == 1 else (numbers[0], numbers[-1])))
+                least = min(margin(row, number) for number in numbers)
                 lines.append(
-                    f"| {name}{' (stretch)' if kind == 'stretch' else ''} | {value['where']} "
-                    f"| {limit_text(row)} | {figure_text(number)} | {value['unit']} "
-                    f"| {figure_text(margin(row, number))} | {source(name, value['netlist'])} "
-                    f"| `{bench_of(row)}` in {run.name} |")
+                    f"| {label} | {where} | {limit_text(row)} | {shown} | {measured[0]['unit']} "
+                    f"| {least:.3g} | {source(name, measured[0]['netlist'])} "
+                    f"| `{bench_of(row)}` |")
     return "\n".join(lines), missing
 
 
-def run_folder(run, bench, corner, at=""):
-    """The folder of one bench run, such as spec/sfdr/tt_fin_bin_31.0_vin_pp_0.4."""
+def run_folder(run, bench, corner, pattern=""):
+    """The folder of one bench run, such as spec/sfdr/tt_fin_bin_31_vin_pp_0.4, where pattern
+    is a regular expression for the part after the corner."""
     base = run / "spec" / bench
-    wanted = corner + (("_" + at) if at else "")
-    folder = base / wanted
-    if not folder.is_dir():
-        found = sorted(path.name for path in base.glob("*")) if base.is_dir() else []
-        raise DatasheetError(f"{folder}: no such run (found: {', '.join(found) or 'none'})")
-    return folder
+    wanted = re.compile(re.escape(corner) + (("_" + pattern) if pattern else "") + "$")
+    found = sorted(path for path in base.glob("*") if wanted.match(path.name)) if base.is_dir() else []
+    if len(found) != 1:
+        names = sorted(path.name for path in base.glob("*")) if base.is_dir() else []
+        raise DatasheetError(f"{base}: {len(found)} runs match {wanted.pattern} "
+                             f"(found: {', '.join(names) or 'none'})")
+    return found[0]
 
 
 def plot_spectrum(run, png):
-    folder = run_folder(run, "sfdr", "tt", "fin_bin_31.0_vin_pp_0.4")
+    folder = run_folder(run, "sfdr", "tt", r"fin_bin_31(\.0)?_vin_pp_0\.4")
     record = clocked_record(folder / "sfdr.txt", SFDR_RELEASE)
     counted = record.y[DISCARD:DISCARD + POINTS]
     if counted.size != POINTS:
@@ -148,11 +153,13 @@ def plot_spectrum(run, png):
     power[1:POINTS // 2] *= 2
     dbc = 10 * np.log10(np.maximum(power, 1e-30) / power[31])
 
+    # dc is the differential offset, which the SFDR leaves out
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.vlines(np.arange(dbc.size), -140, dbc, color="#3060c0")
+    bins = np.arange(1, dbc.size)
+    axes.vlines(bins, -140, dbc[1:], color="#3060c0")
     axes.set_ylim(-120, 5)
-    axes.set_xlim(-0.5, POINTS // 2 + 0.5)
-    axes.set_xlabel("bin of 64 (200 MS/s)")
+    axes.set_xlim(0.5, POINTS // 2 + 0.5)
+    axes.set_xlabel("bin of 64 (200 MS/s), dc not shown")
     axes.set_ylabel("dBc")
     axes.set_title(f"0.4 Vpp at bin 31, tt: SFDR {result.dbc:.1f} dBc (spur at bin {result.spur_bin})",
                    fontsize=9)
@@ -231,9 +238,7 @@ def _settle(time, signal, final, band):
 
 
 def plot_amplitude(run, png):
-    folder = next((path for path in sorted((run / "spec" / "model").glob("tt*"))), None)
-    if folder is None:
-        raise DatasheetError(f"{run}: no model run at tt")
+    folder = run_folder(run, "model", "tt", r"fin_bin_7(\.0)?_vin_pp_0\.6")
     path = folder / "model_sfdr_vs_amplitude.csv"
     if not path.is_file():
         raise DatasheetError(f"{path}: the model run wrote no SFDR against amplitude")
@@ -264,7 +269,7 @@ def plot_amplitude(run, png):
 
 def model_parameters(folder):
     """Figures that the model run printed, name = number, from its log."""
-    log = folder / "run.log"
+    log = folder / "command.log"
     if not log.is_file():
         raise DatasheetError(f"{log}: missing")
     figures = {}

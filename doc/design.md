@@ -1,6 +1,8 @@
 # secdl design notes
 
-This page gives the blocks, the benches and the corners outside the locked ones. The front page is the README; the rows at every corner are in the datasheet.
+secdl is built from six analog blocks, each a hand-written SPICE subcircuit in `circuit/`,
+and one piece of logic, the cell-select ring in `rtl/`. The rows at every corner are in the
+datasheet.
 
 ## Blocks
 
@@ -54,16 +56,37 @@ package `secdl_meas`, which reads each output 200 ps before the clock edge.
 | `droop` | dc at plus and minus full scale, clock stopped for three periods twice | `droop_mv` | 3.5 min |
 | `noise` | `.noise` in the track, read and reset states, the track state as the differential held charge | `noise_uv` and its parts | under 10 s |
 | `array` | the extracted hold array alone, two levels per cell | `gain_spread_pct` | under 10 s |
-| `bias` | the bias block alone: supply ramp, 1 uA bias step, 200 uA load steps on `vhold` | `vhold_v`, `start_error_mv`, `loop_overshoot_mv`, `dip_mv`, `load_shift_mv` | under 10 s |
+| `track` | one differential cell alone, stepped to -0.3, 0 and +0.3 V while it tracks | `tau_neg_ps`, `tau_mid_ps`, `tau_pos_ps`, `track_tau_ps` | 30 s |
+| `bias` | the bias block alone: loop gain from an ac run, supply ramp of `{ramp_us}`, 1 uA bias step, 200 uA load steps on `vhold` | `phase_margin_deg`, `startup_us`, `vhold_v`, `loop_overshoot_mv`, `dip_mv`, `load_shift_mv` | 1 to 4 s |
+| `model` (command) | a `line` run, a slow ramp, a bin-7 sine, a clock stall and the `track` step, then the fitted model | `sfdr_error_db`, both SFDRs, the fitted parameters | TBD_MODEL_CPU |
+| `logic` (command) | the ring's reset test and the self-checking testbench around the model, in Icarus | `bench_failures`, `reset_unknowns` | 5 s |
+| `flow` (command) | the ring through the stock OpenROAD flow on sky130hd | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | 2.4 min |
+| `supply_step` (`make supply_step`) | the bias block alone, supply stepped from 1.8 to 1.98 V | `overshoot_mv` | 3 s a run |
 
-The `bias` testbench feeds the bias block alone from a PMOS mirror, with no input or clock,
-and is run by `make crossed`, outside CI.
+The `track` testbench drives one cell's phases from sources with 50 ps edges through 100 ohm,
+its `trk` through a copy of the generator's driver, and reads the time constant from the
+differential x node between 20 % and 2 % of the step (tau = (t2 - t20) / ln 10). It prints
+no figure where x ends more than 3 mV from the input, as for a switch that never turns on.
+
+The `bias` testbench feeds the bias block alone from a PMOS mirror, with no input or clock.
+The loop gain of the `vhold` replica loop is found without opening it. An ac current into
+`vz`, the amplifier's reference input, gives H = v(vdiv) / v(vz) = T / (1 + T), so
+T = H / (1 - H). A phase margin is printed only where the loop regulates in the operating
+point (`vdiv` within 5 mV of `vz`, a loop gain above one at 1 Hz and the full bench current),
+which rules out ss_cold at 1.62 V, where the amplifier rails. The locked row takes it at
+1.98 V. At tt and 1.8 V the loop still regulates, with 13 dB of loop gain and a margin of
+101.8 degrees, because the replica feed runs in triode. The start-up time is taken from the
+end of the supply ramp until `vbn`, `vbc`, `vrd`, `vhold` and `vlow` stay within 1 % of their
+levels at the end of a long transient. It is zero where they settle with the supply, and no
+figure is printed where the reference branch does not carry `ibias` within 5 % at the end.
+With the start-up device's gate tied to ground in a scratch copy, every ramp run ended with
+the reference branch dead and printed no figure.
 CPU times were read with `time` on `signoff sim` runs at tt, two at once beside two other
 simulations on this 8-core machine (`sfdr` at 0.4 Vpp, `droop` at 85 C, `mismatch` with two
 samples); they vary with the corner. The decks use ngspice's KLU solver, which took about a
 third less CPU time than the default sparse solver on the same `mismatch` sample, with the
 same outputs within 0.03 mV.
-A whole clean-clone run of `.ci/run` is timed under CI below.
+A whole clean-clone run of `.ci/run` is timed in the README, under CI.
 
 `stress_v` is the largest gate-source or gate-drain voltage of every device in the eight
 bootstrap switches and every device on x and h, from reset release on. The `line` deck
@@ -87,10 +110,16 @@ line with order errors gets no carry-over figures, and the post script says so o
 error output. The `line.py --print` table lists g, c with its standard error, and m for
 each cell.
 
-Two faults are planted in copies of the project by `signoff run`: two cells' read gates
-crossed in the non-overlap generator (`tests/faults/crossed_read.patch`, caught by
-`function_typ`), and one capacitor unit of the drawn array moved to another cell
-(`tests/faults/moved_unit.patch`, caught by LVS).
+Four faults are planted in copies of the project by `signoff run`:
+
+| fault | patch | caught by |
+|---|---|---|
+| two cells' read gates crossed in the non-overlap generator | `tests/faults/crossed_read.patch` | `function_typ` |
+| the bootstrap capacitor drawn 5 um square, a quarter of its area | `tests/faults/small_bootstrap.patch` | `track_settling` |
+| the ring rotating downward | `tests/faults/ring_downward.patch` | `logic_bench` |
+| one capacitor unit of the drawn array moved to another cell | `tests/faults/moved_unit.patch` | LVS of the hold array |
+
+TBD_FAULT_MODEL
 
 ## Crossed corners
 
