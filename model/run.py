@@ -13,13 +13,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from secdl_meas import MeasurementError, clocked_record, sfdr
 from secdl_meas.model_fit import (CELLS, line_model_fit, model_parameters, printed_figure,
-                                  stall_droop, track_fit, write_parameters)
+                                  slow_ramp_fit, stall_droop, track_fit, write_parameters)
 
 PERIOD = 5e-9
 DISCARD = 8
 POINTS = 64
 LINE_RELEASE = 16e-9
-LINE_RAMP = (40e-9, 120e-9)
+RAMP_RELEASE = 11e-9
+SLOW_RAMP = (110e-9, 370e-9)
 SINE_RELEASE = 11e-9
 STALL_RELEASE = 11e-9
 TRACK_LEVEL = 0.3
@@ -73,6 +74,8 @@ def write_decks(folder, root, header, netlist, vin_pp, fin_bin):
                   bench_body("benches/droop.sp", root)),
         "track": ("model track: one cell's track step at three levels",
                   bench_body("benches/track.sp", root)),
+        "ramp": ("model ramp: slow full-scale ramp through the whole line",
+                 bench_body("benches/ramp.sp", root)),
     }
     for name, (title, body) in decks.items():
         run = folder / name
@@ -115,12 +118,14 @@ def transistor_sfdr(path, fundamental):
 
 def fit(folder):
     line = line_model_fit(clocked_record(folder / "line" / "line.txt", LINE_RELEASE),
-                          LINE_RAMP, discard=DISCARD)
+                          discard=DISCARD)
+    ramp = slow_ramp_fit(clocked_record(folder / "ramp" / "ramp.txt", RAMP_RELEASE), SLOW_RAMP,
+                         PERIOD)
     log = (folder / "track" / "run.log").read_text(errors="replace")
     taus = [printed_figure(log, f"tau_{level}_ps") * 1e-12 for level in ("neg", "mid", "pos")]
     track = track_fit(*taus, level=TRACK_LEVEL)
     droop = stall_droop(clocked_record(folder / "stall" / "droop.txt", STALL_RELEASE), PERIOD)
-    return line, model_parameters(line, track, droop)
+    return line, ramp, model_parameters(line, track, droop, ramp.a3)
 
 
 def run_model(folder, root, parameters, records):
@@ -161,7 +166,7 @@ def spectrum_dbc(samples, fundamental):
     return 10 * np.log10(np.maximum(power, 1e-300) / power[fundamental])
 
 
-def report(line, values):
+def report(line, ramp, values):
     print(f"common_mode_mv = {values['common_mode_v'] * 1e3:.2f}")
     print(f"delay_ps = {values['delay_s'] * 1e12:.1f}")
     print(f"line_sampling_delay_ps = {line.delay * 1e12:.1f}")
@@ -169,7 +174,8 @@ def report(line, values):
     print(f"tau1_ps_per_v = {values['tau1_s_per_v'] * 1e12:.2f}")
     print(f"tau2_ps_per_v2 = {values['tau2_s_per_v2'] * 1e12:.2f}")
     print(f"a3_pct_per_v2 = {values['a3_per_v2'] * 100:.4f}")
-    print(f"a3_ramp_pct_per_v2 = {line.ramp_a3 * 100:.4f}")
+    print(f"a3_line_pct_per_v2 = {line.a3 * 100:.4f}")
+    print(f"ramp_fit_rms_uv = {ramp.rms * 1e6:.1f}")
     print(f"curvature_ps2 = {line.curvature * 1e24:.0f}")
     for cell in range(CELLS):
         print(f"gain_{cell} = {values[f'gain_{cell}']:.6f}")
@@ -177,12 +183,14 @@ def report(line, values):
         print(f"carry_{cell}_pct = {values[f'carry_{cell}'] * 100:.4f}")
         print(f"memory_{cell}_pct = {values[f'memory_{cell}'] * 100:.4f}")
         print(f"droop_{cell}_mv = {values[f'droop_{cell}_v'] * 1e3:.4f}")
+        print(f"ramp_gain_{cell} = {ramp.gains[cell]:.6f}")
+        print(f"ramp_offset_{cell}_mv = {ramp.offsets[cell] * 1e3:.4f}")
     print(f"line_fit_rms_uv = {line.rms * 1e6:.1f}")
 
 
 def evaluate(folder, root, vin_pp, fin_bin):
-    line, values = fit(folder)
-    report(line, values)
+    line, ramp, values = fit(folder)
+    report(line, ramp, values)
     parameters = folder / PARAMETERS
     write_parameters(parameters, values)
 

@@ -6,7 +6,7 @@ from typing import NamedTuple
 import numpy as np
 
 from .records import DELAY_STEP, MAX_SAMPLING_DELAY, READ_MARGIN, _usable, input_at
-from .samples import _vector
+from .samples import _vector, sample_at
 from .waveform import MeasurementError, column
 
 CELLS = 4
@@ -28,7 +28,6 @@ CURVATURE_STEP = 50e-12
 class LineModelFit(NamedTuple):
     delay: float
     a3: float
-    ramp_a3: float
     curvature: float
     gains: np.ndarray
     carries: np.ndarray
@@ -45,10 +44,16 @@ class TrackFit(NamedTuple):
     tau2: float
 
 
+class CubicFit(NamedTuple):
+    a3: float
+    gains: np.ndarray
+    offsets: np.ndarray
+    rms: float
+
+
 def cubic_fit(u, y, cell_of, cells=CELLS, passes=20):
-    """Third-order coefficient a3 of y = G[k] (u + a3 u^3) + O[k], one a3 for all cells. On a
-    slow ramp a cell's carry-over and memory scale its gain and cubic term alike, so this is
-    the third-order coefficient of the sample."""
+    """Third-order coefficient a3 of y = G[k] (u + a3 u^3) + O[k], one a3 for all cells, with
+    the cells' gains and offsets."""
     u = _vector(u, "u")
     y = _vector(y, "y")
     cell_of = np.asarray(cell_of, dtype=int)
@@ -77,8 +82,43 @@ def cubic_fit(u, y, cell_of, cells=CELLS, passes=20):
         offsets = offsets + step[cells:2 * cells]
         a3 += step[-1]
         if abs(step[-1]) < 1e-12 * max(1.0, abs(a3)):
-            return float(a3)
+            residual = y - (mask @ gains) * (u + a3 * u ** 3) - mask @ offsets
+            return CubicFit(float(a3), gains, offsets, float(np.sqrt(np.mean(residual ** 2))))
     raise MeasurementError(f"the third-order fit did not settle in {passes} passes")
+
+
+def slow_ramp_fit(record, ramp, period, lag=LAG, cells=CELLS, least=12, span=0.8):
+    """Common third-order coefficient of a slow ramp record, with each cell's gain and offset.
+    Only samples taken inside the ramp and a rotation after its start are used, so that the
+    previous output and the cell's previous sample are on the ramp too. Every cell needs at
+    least `least` samples, spread over the fraction `span` of the ramp's input range."""
+    # on a ramp the previous output is the present one less one step and the cell's previous
+    # sample is the present input less four steps, so carry-over and memory only scale a
+    # cell's gain and shift its offset, and a3 is left as the sample's own
+    start, end = ramp
+    if not start < end:
+        raise MeasurementError(f"ramp ends at {end} s, before it starts at {start} s")
+    wave = record.waveform
+    levels = sample_at(wave["time"], column(wave, "v(vd)"), np.array([start, end]))
+    full = abs(levels[1] - levels[0])
+    if full == 0:
+        raise MeasurementError("the input does not move over the ramp")
+
+    read = np.arange(lag, record.y.size)
+    taken = read - lag
+    instants = record.instants[taken]
+    on_ramp = (instants >= start + cells * period) & (instants <= end)
+    read, taken = read[on_ramp], taken[on_ramp]
+    u = record.u[taken]
+    cell_of = taken % cells
+    for cell in range(cells):
+        inputs = u[cell_of == cell]
+        if inputs.size < least:
+            raise MeasurementError(f"cell {cell} takes {inputs.size} ramp samples, {least} needed")
+        if np.ptp(inputs) < span * full:
+            raise MeasurementError(f"the ramp samples of cell {cell} cover "
+                                   f"{np.ptp(inputs) / full:.0%} of its range")
+    return cubic_fit(u, record.y[read], cell_of, cells)
 
 
 class JointFit(NamedTuple):
@@ -132,23 +172,10 @@ def _curvature(record, delay):
             + input_at(record, delay - h)) / h ** 2
 
 
-def ramp_third_order(record, delay, ramp):
-    """Third-order coefficient from the ramp alone, cells' gains and offsets apart."""
-    u = input_at(record, delay)
-    sampled = record.edges + delay
-    index = np.arange(LAG, u.size)
-    taken = index - LAG
-    on_ramp = (sampled[taken] >= ramp[0] + 5e-9) & (sampled[taken] < ramp[1])
-    if np.count_nonzero(on_ramp) < 2 * CELLS + 2:
-        raise MeasurementError(f"{np.count_nonzero(on_ramp)} samples on the ramp")
-    return cubic_fit(u[taken[on_ramp]], record.y[index[on_ramp]], taken[on_ramp] % CELLS)
-
-
-def line_model_fit(record, ramp, discard=8, max_delay=MAX_SAMPLING_DELAY, step=DELAY_STEP):
+def line_model_fit(record, discard=8, max_delay=MAX_SAMPLING_DELAY, step=DELAY_STEP):
     """Per-cell gain, carry-over and offset, the common memory, curvature and third-order
     terms, and the effective sampling delay from a line record (ramp, sine and steps). The
-    delay is the one with the smallest residual. The third order of the ramp alone is given
-    beside the fitted one."""
+    delay is the one with the smallest residual."""
     if max_delay < 0 or step <= 0:
         raise MeasurementError("max_delay must not be negative and step must be positive")
 
@@ -169,7 +196,7 @@ def line_model_fit(record, ramp, discard=8, max_delay=MAX_SAMPLING_DELAY, step=D
     common = 0.5 * (column(wave, "v(out_p)") + column(wave, "v(out_n)"))
     reads = record.edges[discard:] - READ_MARGIN
     common_mode = float(np.interp(reads, wave["time"], common).mean())
-    return LineModelFit(delay, fit.a3, ramp_third_order(shortened, delay, ramp), fit.curvature,
+    return LineModelFit(delay, fit.a3, fit.curvature,
                         fit.gains, fit.carries, np.full(CELLS, fit.memory), fit.offsets,
                         fit.residual, math.sqrt(fit.residual / counted), common_mode)
 
@@ -210,16 +237,16 @@ def stall_droop(record, period, held_periods=3, cells=CELLS, lag=LAG):
     return np.array([np.mean(values) for values in changes])
 
 
-def model_parameters(line, track, droop):
-    """The model's parameter set. Its sampling delay puts the effective sampling instant of
-    the line fit after the track lag of tau0."""
+def model_parameters(line, track, droop, a3):
+    """The model's parameter set, with the third-order term a3 of the slow ramp. Its sampling
+    delay puts the effective sampling instant of the line fit after the track lag of tau0."""
     values = {
         "common_mode_v": line.common_mode,
         "delay_s": line.delay + track.tau0,
         "tau0_s": track.tau0,
         "tau1_s_per_v": track.tau1,
         "tau2_s_per_v2": track.tau2,
-        "a3_per_v2": line.a3,
+        "a3_per_v2": float(a3),
     }
     for cell in range(CELLS):
         values[f"gain_{cell}"] = float(line.gains[cell])

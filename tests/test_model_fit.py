@@ -5,12 +5,11 @@ from wrdata import write_wrdata
 
 from secdl_meas import MeasurementError, Record, clocked_record
 from secdl_meas.model_fit import (PARAMETER_NAMES, cubic_fit, line_model_fit, model_parameters,
-                                  printed_figure, read_parameters, stall_droop, track_fit,
-                                  write_parameters)
+                                  printed_figure, read_parameters, slow_ramp_fit, stall_droop,
+                                  track_fit, write_parameters)
 
 PERIOD = 5e-9
 SMPB_DELAY = 100e-12
-RAMP = (40e-9, 120e-9)
 GAINS = [0.8260, 0.8262, 0.8258, 0.8261]
 CARRIES = [-0.0086, -0.0083, -0.0081, -0.0082]
 OFFSETS = [-0.0001, -0.0002, 0.0003, 0.0002]
@@ -62,7 +61,7 @@ def line_case(tmp_path, gains=GAINS, carries=CARRIES, offsets=OFFSETS, memory=ME
 
 
 def fitted(path):
-    return line_model_fit(clocked_record(path, 0.0), RAMP)
+    return line_model_fit(clocked_record(path, 0.0))
 
 
 # line fit
@@ -71,7 +70,6 @@ def test_line_fit_known_cells(tmp_path):
     result = fitted(line_case(tmp_path))
     assert result.delay == pytest.approx(285e-12, abs=1e-15)
     assert result.a3 == pytest.approx(A3, rel=0.01)
-    assert result.ramp_a3 == pytest.approx(A3, rel=0.1)
     assert result.gains == pytest.approx(GAINS, abs=5e-6)
     assert result.carries == pytest.approx(CARRIES, abs=2e-5)
     assert result.memories == pytest.approx([MEMORY] * 4, abs=2e-5)
@@ -107,12 +105,6 @@ def test_line_fit_sees_a_halved_gain(tmp_path):
 def test_line_fit_third_order_sign(tmp_path):
     result = fitted(line_case(tmp_path, a3=-0.02))
     assert result.a3 == pytest.approx(-0.02, rel=0.01)
-    assert result.ramp_a3 == pytest.approx(-0.02, rel=0.1)
-
-
-def test_line_fit_without_the_ramp_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="ramp"):
-        line_model_fit(clocked_record(line_case(tmp_path), 0.0), (300e-9, 320e-9))
 
 
 def test_line_fit_missing_record_fails(tmp_path):
@@ -134,7 +126,83 @@ def test_cubic_fit_known_answer():
     cells = np.arange(u.size) % 4
     gains = np.array([0.82, 0.83, 0.81, 0.825])
     y = gains[cells] * (u + 0.05 * u ** 3) + 0.001 * cells
-    assert cubic_fit(u, y, cells) == pytest.approx(0.05, rel=0.01)
+    result = cubic_fit(u, y, cells)
+    assert result.a3 == pytest.approx(0.05, rel=1e-6)
+    assert result.gains == pytest.approx(gains, rel=1e-6)
+    assert result.offsets == pytest.approx(0.001 * np.arange(4), abs=1e-9)
+
+
+# slow ramp
+
+SLOW_RAMP = (110e-9, 370e-9)
+
+
+def ramp_case(a3=A3, gains=GAINS, carries=CARRIES, offsets=OFFSETS, memory=MEMORY,
+              ramp=SLOW_RAMP, edges=80):
+    """A -0.3 to +0.3 V ramp through the line's equations, with carry-over and memory."""
+    edges = 12.5e-9 + PERIOD * np.arange(edges)
+    instants = edges + 0.4e-9
+    time = np.linspace(0.0, 420e-9, 4201)
+    level = lambda t: np.interp(t, ramp, [-0.3, 0.3])
+    u = level(instants)
+    y = np.zeros(edges.size)
+    for n in range(7, edges.size):
+        cell = (n - 3) % 4
+        q = u[n - 3]
+        y[n] = (gains[cell] * (q + a3 * q ** 3) + carries[cell] * y[n - 1]
+                + memory * u[n - 7] + offsets[cell])
+    return Record(edges, instants, u, y, {"time": time, "v(vd)": level(time)})
+
+
+@pytest.mark.parametrize("a3", [A3, -0.02, 0.0])
+def test_slow_ramp_known_third_order(a3):
+    result = slow_ramp_fit(ramp_case(a3=a3), SLOW_RAMP, PERIOD)
+    assert result.a3 == pytest.approx(a3, abs=2e-5)
+
+
+def test_slow_ramp_cells_in_both_orders():
+    # on a ramp a cell's slope is its gain plus its carry-over of the cell before and memory
+    for order in ([0, 1, 2, 3], [3, 2, 1, 0]):
+        gains = [GAINS[0], GAINS[1] * 0.5, GAINS[2], GAINS[3]]
+        gains = np.array([gains[k] for k in order])
+        slopes = gains.copy()
+        for _ in range(10):
+            slopes = gains + np.array(CARRIES) * np.roll(slopes, 1) + MEMORY
+        result = slow_ramp_fit(ramp_case(gains=gains), SLOW_RAMP, PERIOD)
+        assert result.gains == pytest.approx(slopes, rel=1e-4)
+        assert result.a3 == pytest.approx(A3, abs=2e-5)
+        assert np.argmin(result.gains) == order.index(1)
+
+
+def test_slow_ramp_too_short_fails():
+    with pytest.raises(MeasurementError, match="needed"):
+        slow_ramp_fit(ramp_case(ramp=(110e-9, 250e-9)), (110e-9, 250e-9), PERIOD)
+
+
+def test_slow_ramp_cut_off_by_the_record_fails():
+    with pytest.raises(MeasurementError, match="needed"):
+        slow_ramp_fit(ramp_case(edges=60), SLOW_RAMP, PERIOD)
+
+
+def test_slow_ramp_missing_cell_fails():
+    record = ramp_case()
+    instants = record.instants.copy()
+    instants[np.arange(instants.size) % 4 == 2] = 5e-9
+    with pytest.raises(MeasurementError, match="cell 2 takes 0"):
+        slow_ramp_fit(record._replace(instants=instants), SLOW_RAMP, PERIOD)
+
+
+def test_slow_ramp_on_a_flat_input_fails():
+    record = ramp_case()
+    flat = dict(record.waveform, **{"v(vd)": np.zeros(record.waveform["time"].size)})
+    with pytest.raises(MeasurementError, match="does not move"):
+        slow_ramp_fit(record._replace(waveform=flat), SLOW_RAMP, PERIOD)
+
+
+def test_slow_ramp_record_from_a_garbled_file_fails(tmp_path):
+    (tmp_path / "ramp.txt").write_text(" time v(vd) v(clk)\n 0.0 x 1.0\n")
+    with pytest.raises(MeasurementError):
+        slow_ramp_fit(clocked_record(tmp_path / "ramp.txt", 0.0), SLOW_RAMP, PERIOD)
 
 
 # track time constant
@@ -239,8 +307,9 @@ def test_model_parameters_put_the_track_lag_into_the_delay():
     class Line:
         delay, a3, common_mode = 285e-12, -0.02, 0.95
         gains, carries, memories, offsets = GAINS, CARRIES, [MEMORY] * 4, OFFSETS
-    values = model_parameters(Line, track_fit(240e-12, 250e-12, 270e-12), np.zeros(4))
+    values = model_parameters(Line, track_fit(240e-12, 250e-12, 270e-12), np.zeros(4), 0.008)
     assert values["delay_s"] == pytest.approx(535e-12)
+    assert values["a3_per_v2"] == 0.008
     assert values["gain_2"] == GAINS[2]
     assert set(values) == set(PARAMETER_NAMES)
 
