@@ -555,3 +555,33 @@ ss_cold, or a time constant of 217 ps (the doubled clamps of an earlier trial re
 the specification is met at ss_cold, where 8.8 time constants leave 0.015 % of a step,
 far less than the 0.29 to 0.38 % of its own previous sample that each cell keeps there
 (see Carry-over spread at 1.62 V).
+
+Model's third-order term from the wrong record
+----------------------------------------------
+
+Every figure in this entry comes from ``make model`` at tt, with the same transistor runs,
+whose bin-7 sine at 0.6 Vpp gave 72.55 dBc with its largest spur at bin 21.
+
+The first fit took a3 from the ramp inside the ``line`` stimulus, as the plan had it. That
+ramp runs from 40 to 120 ns, right after reset release, while ``vrd`` still settles, and
+leaves about 15 samples over part of the range. It gave -0.18 %/V^2, and the model
+reached 68.42 dBc with its spur at bin 9 (4.12 dB off), because the line fit had to use every
+counted sample to tell cell 3's gain from its carry-over. Three changes followed:
+
+#. A settling term on the output step, cubed, in the model and the fit. The model gave
+   68.29 dBc (4.26 dB off) and 56.8 dBc at bin 31 against the transistors' 76.49 dBc, so
+   the mechanism was wrong and the term was removed.
+#. The model's ``line`` run at ``reltol=1e-4``. The fit residual and the per-cell values
+   moved by less than 0.01 %, so the residual is the circuit's. The model gave 73.16 dBc,
+   0.61 dB off, but its spur was the bin-9 image at -73.2 dBc against -83.4 dBc, so the
+   agreement was a coincidence and was not kept.
+#. A curvature term in the line fit, with a3 fitted over the whole line record beside it.
+   The model gave 74.61 dBc at bin 21 (2.06 dB off), but a3 (+0.82 %/V^2) no longer came
+   from a slow ramp, as the specification asks.
+
+The model bench now runs a slow full-scale ramp of its own (``benches/ramp.sp``, 52 periods,
+counted from 119 ns after release) and takes a3 from it alone: -1.27 %/V^2, with a fit
+residual of 7.4 uV rms. The model gives 70.74 dBc at bin 21, 1.81 dB from the transistors.
+The whole-record value stays in the line fit as a nuisance term and is printed as
+``a3_line_pct_per_v2``. The two harmonics agree in magnitude and not in phase (see the
+design notes, under Model).

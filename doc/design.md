@@ -121,6 +121,76 @@ Four faults are planted in copies of the project by `signoff run`:
 
 TBD_FAULT_MODEL
 
+## Model
+
+`model/secdl_model.sv` is a real-number model of the whole line, with `rtl/ring.sv`
+picking the cell as in the circuit. With cell k sampling at edge n and u the differential
+input it reads:
+
+    track:  dv/dt = (u(t) - v) / tau(u),     tau(u) = tau0 + tau1 u + tau2 u^2
+    held:   q[n] = v at delay_s after the edge
+    read:   y[n+3] = g[k] (q[n] + a3 q[n]^3) + o[k] + c[k] y[n+2] + m[k] q[n-4] + p d[k]
+
+where p counts the periods held beyond the two of steady operation. The track is integrated
+in 5 ps steps over the cell's track window. Every parameter comes from a file (`+secdl_params`)
+that the `model` bench writes, and the model stops on a missing, repeated or garbled one.
+
+The `model` bench (`model/run.py`) runs five transistor simulations side by side at the
+corner it is given, one thread each, through the configuration's own netlists:
+
+| run | deck | parameters |
+|---|---|---|
+| the `line` stimulus | `benches/line.sp` | g, c and o per cell, the common memory m, the sampling delay |
+| a slow ramp, -0.3 to +0.3 V over 52 periods | `benches/ramp.sp` | a3 |
+| one cell stepped while it tracks | `benches/track.sp` | tau0, tau1, tau2 |
+| a clock stall at the corner's temperature | `benches/droop.sp` | d per cell |
+| a coherent sine at `{fin_bin}` and `{vin_pp}` | `benches/sfdr_body.inc` | none; it is the reference |
+
+The line fit solves `y[n] = g (u + a3' u^3) + c y[n-1] + m u[n-7] + k u''[n] + o` per cell,
+with m, a3' and k common, where u'' is the input's curvature at the sampling instant. The
+curvature term stands for the second pole of the track, which a single time constant does
+not give, and a3' keeps the cubic out of the linear terms. Neither goes into the model. The
+own-cell memory is fitted as one common value, because the line record does not fix it per
+cell. The model's delay is the line's fitted sampling delay plus tau0, because the model's
+own track lags by that much.
+
+a3 comes from the slow ramp alone, as a per-cell gain and offset with one common cubic. On a
+ramp the previous output is the present one less one step, so carry-over and memory only
+scale each cell's gain and shift its offset. The counted samples start one rotation into the
+ramp, 119 ns after reset release, because `vrd` settles for about 100 ns and a drift during a
+ramp reads as a bend. A falling ramp gave the same a3 within 0.006 %/V^2.
+
+At tt the transistors and the model both have their largest spur at bin 21, the third
+harmonic of the bin-7 sine, and agree in magnitude. They differ in phase: the transistors'
+harmonic lies at +72 degrees against three times the fundamental's phase, the model's at
+-176 degrees, as a negative static cubic gives. A computation with the model's equations
+puts both the bin-7 and the bin-31 harmonic of the transistors within 1.5 dB if 80 to 85 %
+of the ramp's cubic acts on the previous output instead of the present sample, which a ramp
+cannot tell apart. That split has not been confirmed on the circuit, and the model keeps the
+specification's cubic of the present sample, so its bin-31 figures lie below the
+transistors' (see the datasheet).
+
+## Logic and flow
+
+The ring has two testbenches in `tests/logic/`, run by `tests/logic/run.py`, which compiles
+them in Icarus at every run. The reset test forces the ring's state unknown, clocks it,
+asserts `rst_n` between edges and counts every output bit that is X or Z after reset and
+over the following cycles. The self-checking testbench runs the model with the ring through
+a reset, 37 edges, a reset asserted mid-run and 45 more edges. It checks one-hot at every
+edge, the upward rotation from `0001`, and every output against the input taken three
+periods earlier through the cell's gain, offset, cubic term, carry-over and memory from the
+same parameter file as the model. It runs once with `tests/cases/model_nominal.txt` and once
+with `tests/cases/model_spread.txt`, whose cells all differ, so that a sample read from the
+wrong cell also fails.
+
+The ring's hardened view goes through the stock OpenROAD flow on sky130hd by `flow/run.sh`,
+with `CORNERS = slow fast` and the PDK's `ss_100C_1v60` and `ff_n40C_1v95` Liberty exported
+by the script, because the platform sets neither list. `flow/constraint.sdc` gives a 5 ns
+clock, 1 ns input and output delays, and the 5 % derate. The figures come from the flow's
+final reports. `flow/corners.tcl` times the final layout again with one corner loaded at a
+time, which agreed with the flow's two-corner figures within 1.2 ps. The circuit keeps the
+ring as its `d_cosim` model.
+
 ## Crossed corners
 
 The locked corners tie the slow process to low supply and cold, and the fast process to
