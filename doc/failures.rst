@@ -564,9 +564,10 @@ whose bin-7 sine at 0.6 Vpp gave 72.55 dBc with its largest spur at bin 21.
 
 The first fit took a3 from the ramp inside the ``line`` stimulus, as the plan had it. That
 ramp runs from 40 to 120 ns, right after reset release, while ``vrd`` still settles, and
-leaves about 15 samples over part of the range. It gave -0.18 %/V^2, and the model
-reached 68.42 dBc with its spur at bin 9 (4.12 dB off), because the line fit had to use every
-counted sample to tell cell 3's gain from its carry-over. Three changes followed:
+leaves about 15 samples over part of the range. It gave -0.18 %/V^2. The sine and steps
+alone left cell 3's carry-over undetermined, so every counted sample went into the line fit,
+and the model reached 68.42 dBc with its spur at bin 9 (4.12 dB off). Three changes
+followed:
 
 #. A settling term on the output step, cubed, in the model and the fit. The model gave
    68.29 dBc (4.26 dB off) and 56.8 dBc at bin 31 against the transistors' 76.49 dBc, so
