@@ -79,13 +79,19 @@ def margin(row, value):
     return min(distances)
 
 
-def source(name, netlist):
+# benches whose deck holds the drawn hold array, which signoff simulates from its extraction
+WITH_ARRAY = {"line", "sfdr", "sfdr_skew", "mismatch", "droop", "noise", "track", "model"}
+
+
+def source(name, netlist, bench):
     if name.startswith("model"):
         return "model against the line (schematic, extracted array)"
     if name.startswith("logic"):
         return "RTL and model (Icarus)"
     if name in ("flow_violations", "setup_slack", "hold_slack"):
         return "routed ring (OpenROAD)"
+    if netlist == "schematic" and bench in WITH_ARRAY:
+        return "schematic, extracted array"
     return SOURCES.get(netlist, netlist)
 
 
@@ -124,7 +130,7 @@ def rows_table(runs):
                 least = min(margin(row, number) for number in numbers)
                 lines.append(
                     f"| {label} | {where} | {limit_text(row)} | {shown} | {measured[0]['unit']} "
-                    f"| {least:.3g} | {source(name, measured[0]['netlist'])} "
+                    f"| {least:.3g} | {source(name, measured[0]['netlist'], bench_of(row))} "
                     f"| `{bench_of(row)}` |")
     return "\n".join(lines), missing
 
@@ -247,6 +253,7 @@ def plot_amplitude(run, png):
     try:
         amplitude = np.array([float(row["vin_pp"]) for row in table])
         dbc = np.array([float(row["sfdr_dbc"]) for row in table])
+        spurs = [int(row["spur_bin"]) for row in table]
     except (KeyError, ValueError) as error:
         raise DatasheetError(f"{path}: unreadable ({error})") from None
     if amplitude.size < 3:
@@ -264,7 +271,22 @@ def plot_amplitude(run, png):
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
-    return folder
+    return folder, spur_ranges(amplitude, spurs)
+
+
+def spur_ranges(amplitude, spurs):
+    """Which bin holds the largest spur over which amplitudes, as a sentence."""
+    parts = []
+    start = 0
+    for index in range(1, len(spurs) + 1):
+        if index == len(spurs) or spurs[index] != spurs[start]:
+            low, high = amplitude[start], amplitude[index - 1]
+            span = f"at {low:g} Vpp" if low == high else f"from {low:g} to {high:g} Vpp"
+            parts.append(f"at bin {spurs[start]} {span}")
+            start = index
+    if len(parts) == 1:
+        return f"The largest spur lies {parts[0]}."
+    return "The largest spur lies " + ", ".join(parts[:-1]) + " and " + parts[-1] + "."
 
 
 def model_parameters(folder):
@@ -314,7 +336,8 @@ def main():
                                      (ROOT / "signoff/hold_array.toml", array_run)])
         spectrum = plot_spectrum(line_run, args.out / "datasheet_spectrum.png")
         samples = plot_samples(line_run, args.out / "datasheet_samples.png")
-        model_folder = plot_amplitude(line_run, args.out / "datasheet_sfdr_amplitude.png")
+        model_folder, amplitude_spurs = plot_amplitude(line_run,
+                                                       args.out / "datasheet_sfdr_amplitude.png")
         model = model_parameters(model_folder)
         reset = reset_behaviour(line_run)
         line_verdict, line_time = describe_run(line_run)
@@ -336,6 +359,7 @@ def main():
         line_gain=samples.fit.gain,
         line_delay_ps=samples.delay * 1e12,
         not_measured=", ".join(missing) if missing else "none",
+        amplitude_spurs=amplitude_spurs,
     )
     try:
         text = args.template.read_text().format(**fields)

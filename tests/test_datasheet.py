@@ -72,3 +72,14 @@ def test_run_without_report_fails(tmp_path):
         "row,where,value,unit,netlist\nnoise,tt,297,uV rms,schematic\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(tmp_path)
+
+
+# spur bins against amplitude
+
+def test_spur_ranges_in_order():
+    text = datasheet.spur_ranges([0.1, 0.2, 0.3, 0.4], [16, 16, 1, 29])
+    assert text == "The largest spur lies at bin 16 from 0.1 to 0.2 Vpp, at bin 1 at 0.3 Vpp and at bin 29 at 0.4 Vpp."
+
+
+def test_spur_ranges_one_bin():
+    assert datasheet.spur_ranges([0.1, 0.2], [29, 29]) == "The largest spur lies at bin 29 from 0.1 to 0.2 Vpp."

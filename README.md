@@ -25,195 +25,64 @@ the cell and a non-overlap generator forms the switch phases.
  ibias -------> bias --> vbn, vbc (follower sinks), vrd (read level), vhold, vlow (switch rails)
 ```
 
+The datasheet (`doc/datasheet.md`) gives the pins, operating conditions, timing, reset
+behaviour and every row at every corner. The blocks and benches are described in
+`doc/design.md`, the hold array's layout in `doc/hold_array.rst`, the review of the plan in
+`doc/design_review.rst` and the failures met on the way in `doc/failures.rst`.
+
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | `in_p`, `in_n` | input | differential input, 0.9 V common mode, 0.6 Vpp differential full scale |
-| `out_p`, `out_n` | output | differential output, three periods late, about 1.0 V common mode at tt |
+| `out_p`, `out_n` | output | differential output, three periods late |
 | `clk` | input | 200 MHz clock, rising edge samples |
-| `rst_n` | input | asynchronous reset, active low; while it is low every hold node is clamped and every cell tracks the input in the clock-low half |
+| `rst_n` | input | asynchronous reset, active low |
 | `ibias` | input | 10 uA bias current into the pin |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 ## Results
 
 The figures below come from the `signoff run signoff/secdl.toml` of a clean-clone `.ci/run`
-on this machine, with the benches on ngspice's KLU solver, every block on transistors and
-the hold array simulated from its Magic extraction (capacitance only); the other blocks are
+of commit 01c9d33 on this machine, with every analog block on transistors in ngspice: the
+hold array from its Magic extraction (capacitance only), the other blocks from their
 schematics with estimated junction and wire loads. The array's own row comes from `signoff
-run signoff/hold_array.toml` on the extracted array alone. The model is not built yet.
-Limits are the specification's; margin is the distance to the limit. The `noise` bench
-takes the differential held charge in the track state; an earlier version, which counted
-the common noise of `vhold` on each side, gave 816.66 uV (see Design failures, under Noise
-bench counted the common vhold noise twice).
+run signoff/hold_array.toml` in the same run. The datasheet lists every row at every corner
+with its margin. Limits are the specification's, and `track_settling` is the project's own.
 
-| row | limit | tt | ss_cold | ff_hot | least margin |
+| row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function_typ | 0 samples | 0 | | | met |
-| delay | 3 periods | 3 | 3 | 3 | met |
-| sample_order | 0 samples | 0 | 0 | 0 | met |
-| switch_stress | at most 1.98 V | 1.909 V | 1.720 V | 1.950 V | 30 mV |
-| sfdr (0.4 Vpp, bin 31) | at least 50 dBc | 76.49 | 77.44 | 74.65 | 24.6 dB |
-| sfdr_wide (stretch, 0.6 Vpp) | at least 56 dBc | 73.77 | 73.09 | 75.32 | 17.1 dB |
-| offset (3 sigma, 20 samples) | within 3 mV | -0.75 to 0.59 mV | | | 2.25 mV |
-| gain_spread (3 sigma, 20 samples) | within 0.5 % | -0.047 to 0.029 % | | | 0.45 % |
-| droop (85 C) | at most 0.5 mV | 0.121 | 0.232 | 0.129 | 0.268 mV |
-| noise (estimate from `.noise`) | at most 400 uV rms | 297 | | | 103 uV |
-| power | at most 5 mW | 1.86 mW | | | 3.1 mW |
-| power_low (stretch) | at most 3 mW | 1.86 mW | | | 1.1 mW |
-| array_gain_spread (drawn array alone, 3 sigma) | within 0.5 % | -0.017 to -0.005 % | | | 0.48 % |
-| model_agreement | at most 3 dB | not built | | | |
-| logic_bench, logic_reset | 0 | not built | | | |
-| flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | not built | | | |
+| function_typ | 0 samples | 0 | | | schematic, extracted array |
+| delay | 3 periods | 3 | 3 | 3 | schematic, extracted array |
+| sample_order | 0 samples | 0 | 0 | 0 | schematic, extracted array |
+| switch_stress | at most 1.98 V | 1.909 V | 1.720 V | 1.950 V | schematic, extracted array |
+| sfdr (0.4 Vpp, bin 31) | at least 50 dBc | 76.49 | 77.44 | 74.65 | schematic, extracted array |
+| sfdr_wide (stretch, 0.6 Vpp) | at least 56 dBc | 73.77 | 73.09 | 75.32 | schematic, extracted array |
+| offset (3 sigma, 20 samples) | within 3 mV | -0.75 to 0.59 mV | | | schematic, extracted array |
+| gain_spread (3 sigma, 20 samples) | within 0.5 % | -0.047 to 0.029 % | | | schematic, extracted array |
+| droop (85 C) | at most 0.5 mV | 0.121 | 0.232 | 0.129 | schematic, extracted array |
+| noise (estimate from `.noise`) | at most 400 uV rms | 297 | | | schematic, extracted array |
+| power | at most 5 mW | 1.86 mW | | | schematic, extracted array |
+| power_low (stretch) | at most 3 mW | 1.86 mW | | | schematic, extracted array |
+| bias_loop_stability (1.98 V) | at least 45 degrees | 87.7 | 87.6 | 87.6 | schematic |
+| bias_startup (1 us and 100 us ramps) | at most 5 us | 0.90, 0 | 0.78, 0 | 0.20, 0 | schematic |
+| model_agreement (0.6 Vpp, bin 7) | at most 3 dB | 1.81 | | | model against the line |
+| logic_bench, logic_reset | 0 checks, 0 bits | 0, 0 | | | RTL and model in Icarus |
+| flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 1.80 ns, 0.12 ns | | | routed ring |
+| array_gain_spread (drawn array alone) | within 0.5 % | -0.017 to -0.005 % | | | extracted |
+| track_settling (project) | at most 250 ps | 240.3 ps | | | schematic, extracted array |
 
-The project's own row `sfdr_skewed_ring` (the `sfdr` row's limit, with the ring outputs
-0, 7, 20 and 13 ps late) gave 74.40, 75.90 and 73.52 dBc at tt, ss_cold and ff_hot. Its
-goal compares the worst figure of each row, 74.65 against 73.52 dBc, and misses the 1 dB
-allowed by 0.13 dB. Corner by corner the skewed figure is 2.09, 1.54 and 1.13 dB lower.
-The whole run before the change of solver gave 0.88 dB on the same circuit, and a sine fit
-per cell shows the skew moving the sampling instants by at most 0.27 ps, so the goal is
-listed in `signoff/pending` as lying within the simulator's spread (see Design failures,
-under Skew goal within the simulator's spread).
+At bin 7 and 0.6 Vpp the transistors give 72.55 dBc and the model 70.74 dBc. The project's
+row `sfdr_skewed_ring` (the ring outputs 0, 7, 20 and 13 ps late) gave 74.40, 75.90 and
+73.52 dBc, and its goal, that the worst skewed figure lies within 1 dB of the worst plain
+one, misses by 0.13 dB. The ring's routed view has 13 logic cells and 16 taps in 216.5 um2,
+and the flow puts its power at 84 to 120 uW. Rows and aims not met are listed with their
+reasons in `signoff/pending`, which `make test` prints, and described in `doc/failures.rst`:
+the skew goal, the cells' spread of carry-over at ss_cold (0.145 % against an aim of 0.1 %)
+and the track window at ss_cold (8.8 time constants against the 13 that the plan assumed).
 
-The `line` bench also prints the gain (0.823, 0.837 and 0.808), the fitted sampling delay
-after the clock edge (310, 345 and 285 ps) and each cell's share of the previous output
-sample. The mean share is -0.83, -0.30 and -1.50 % and the cells differ by 0.051, 0.145
-and 0.055 % at tt, ss_cold and ff_hot. At ss_cold cell 0 keeps 0.15 % more than cell 3,
-which misses the aim of 0.1 % and is listed in `signoff/pending`. The read itself gives
-every cell the same share there. The spread comes from a sampling instant that is spread
-over the slow `smpb` edge at 1.62 V, which takes 0.29 % off every cell's held charge on the
-sine and which the fit takes into each cell differently (see Design failures, under
-Carry-over spread at 1.62 V). The noise estimate adds the read-state output noise
-integrated to 40 GHz (285 uV), the sampled kT/C of both hold capacitors (79 uV) and the
-share of the reset noise left on the follower gates (28 uV).
-
-Mismatch runs at the typical corner only, as signoff draws its samples there. A sine fit
-per cell of the same run's `sfdr` records (0.4 Vpp) puts the cell gains within 0.023 % of
-their mean, the sampling instants within 0.16 ps at tt and ff_hot (0.22 ps at ss_cold) and
-the offsets within 0.07 mV, and these set the largest spurs, at bins 15 and 16.
-
-Rows not met, and every part not built yet, are listed with their reasons in
-`signoff/pending`, which `make test` prints.
-
-## Crossed corners
-
-The locked corners tie the slow process to low supply and cold, and the fast process to
-high supply and heat. `make crossed` runs `line` and `sfdr` (0.4 Vpp) at the crossings that
-the specification's ranges also allow, and the `bias` testbench at every corner, with the
-configuration in `benches/corners/crossed.toml`, outside CI. Every figure below is from
-the last `make crossed` (30.7 minutes and 173 CPU minutes on this machine), on the schematic
-with the extracted hold array.
-
-| corner | process | vdd | temp | passives | order_errors | gain | stress_v | power | carry-over spread | sfdr |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ss | 1.62 V | 85 C | high | 0 | 0.836 | 1.720 V | 1.55 mW | 0.146 % | 76.69 dBc |
-| ss_cold_high | ss | 1.98 V | -40 C | high | 0 | 0.842 | 1.954 V | 2.74 mW | 0.086 % | 76.39 dBc |
-| ff_cold | ff | 1.98 V | -40 C | low | 0 | 0.811 | 1.961 V | 2.74 mW | 0.070 % | 75.56 dBc |
-| ff_hot_low | ff | 1.62 V | 85 C | low | 0 | 0.803 | 1.738 V | 1.56 mW | 0.112 % | 74.42 dBc |
-| ss_cold_fast_passives | ss | 1.62 V | -40 C | low | 0 | 0.805 | 1.733 V | 1.53 mW | 0.136 % | 77.65 dBc |
-| ff_hot_slow_passives | ff | 1.98 V | 85 C | high | 0 | 0.840 | 1.932 V | 2.86 mW | 0.062 % | 76.03 dBc |
-| sf | sf | 1.8 V | 27 C | typical | 0 | 0.824 | 1.804 V | 2.25 mW | 0.062 % | 76.09 dBc |
-| fs | fs | 1.8 V | 27 C | typical | 0 | 0.825 | 1.929 V | 1.83 mW | 0.047 % | 76.46 dBc |
-
-Every crossing gives lag 3 and meets the stress limit. Before the `vhold` clamp, `vhold`
-sat at vdd wherever thresholds were high, and `stress_v` was 2.105 V at ss_cold_high and
-2.128 V at ff_cold. At those two corners the power rose by 0.75 mW, because the 400 uA feed
-now runs into the clamp, where the old rail sat at vdd and drew almost nothing. The cells'
-shares of the previous output differ by more than 0.1 % at every corner with a 1.62 V
-supply, which is listed with the ss_cold figure in `signoff/pending`. The `bias` testbench
-gives `vhold` at 1.785 V (tt), 1.620 V (ss_cold) and 1.700 V (ff_hot), and at 1.68 to 1.80 V
-wherever the supply is 1.98 V.
-
-## Blocks
-
-| block | file | content |
-|---|---|---|
-| bootstrap switch | `circuit/bootstrap_switch.spice` | 24 um NMOS switch, 10 x 10 um bootstrap MIM, protected discharge path; its logic runs between `vlow` and `vhold` |
-| hold array | `circuit/hold_array.spice`, drawn by `layout/hold_array.tcl` | eight 1 pF MIMs as 32 units in common centroid, every cell with the same neighbours, vss shields between all units, tracks and phase buses, a dummy ring, 40 um cell and 120 um global clamp PMOS, low-threshold read NMOS to `vrd` |
-| read mux | `circuit/read_mux.spice` | transmission gates from each hold node to the follower gates, `gp` to `gn` reset gate |
-| follower | `circuit/follower.spice` | `nfet_01v8_lvt` followers in deep n-well at 160 uA, cascode sinks, 270 fF output MIMs |
-| non-overlap generator | `circuit/nonoverlap.spice` | delay-line gap, latched clamp release, cross-coupled track and read gates per cell, reset from fixed taps |
-| bias | `circuit/bias.spice` | wide-swing cascode mirrors from `ibias` with a start-up device, `vrd` diode, `vhold` clamp on a replica loop, `vlow` rail |
-| core | `circuit/secdl_core.spice` | the macro: ring bridges, `buf_2` drivers, the six blocks and estimated wire loads outside the array |
-| ring | `rtl/ring.sv` | four-state one-hot ring, rotating upward from `0001` |
-
-Cell k tracks while `sel[k]` is high and is read while `sel[k+3 mod 4]` is high. At each
-rising clock edge `smpb` rises first (the sampling instant). The tracking cell's track
-request is latched while `smpb` is high, so its own clamp opens only after `smpb` has
-risen, from the same clock path, and its `trk` falls after the clamp. The read gate of the
-cell that was read opens, `gp` and `gn` are shorted from the twelfth to the nineteenth stage
-of the delay line, and the next cell's read gate closes after the short. The cell that was
-read is clamped before its input switch closes.
-
-The hold nodes clamp to `vhold`. A 400 uA PMOS feed from vdd supplies it and a PMOS
-follower clamps it to 1.9 times `vz`, an NMOS diode biased near its
-zero-temperature-coefficient current, so the clamp level does not rise at the cold end. An
-amplifier sets the follower's gate on a replica (a twentieth of the feed into a fortieth of
-the clamp) and never sees `vhold` itself. In the `bias` testbench at 1.98 V, `vhold` sits at 1.70 V (ff,
-85 C), 1.73 V (ff, -40 C) and 1.80 V (ss, -40 C). Where the supply is too low for the
-clamp, `vhold` follows vdd (1.785 V at tt, 1.620 V at ss_cold). The `smpb` edge lifts the hold nodes about 0.15 V above `vhold`, so
-this keeps them inside the 1.98 V stress limit. `vrd` comes from an NMOS diode fed with
-20 uA and is highest with slow devices (0.739 V at ss, -40 C). `vlow` sits about 20 mV
-above vss at rest, from a feed into a poly resistor. The switch logic and the `trk` drivers run between
-`vlow` and `vhold`, so no node kicked by an edge passes a rail by more than the limit
-allows. In the core the hold array's `vdd` pin (its wells and global clamp sources) is tied
-to `vhold`. The layout of the array is described in the document Hold array layout, under Floorplan.
-
-## Benches
-
-The benches are plain ngspice decks in `benches/`. Each feeds the input from a 100 ohm
-differential source at 0.9 V common mode, loads each output with four `nfet_01v8` adder
-inputs (W/L = 20), takes the supply from `{vdd}`, holds `rst_n` low for at least two
-periods and discards its first eight output samples. The post scripts use the measurement
-package `secdl_meas`, which reads each output 200 ps before the clock edge.
-
-| bench | stimulus | figures | CPU time per run |
-|---|---|---|---|
-| `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `sampling_delay_ps`, `stress_v`, `power_mw`, `carry_over_pct`, `carry_over_spread_pct` | 5.0 min |
-| `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin` | 7.6 min |
-| `sfdr_skew` | as `sfdr`, ring outputs 7, 20 and 13 ps late | as `sfdr` | 7.7 min |
-| `mismatch` | two dc levels, each cell's second sample of each counted, 109 ns | `offset_mv`, `gain_spread_pct` | 2.4 min a sample |
-| `droop` | dc at plus and minus full scale, clock stopped for three periods twice | `droop_mv` | 3.5 min |
-| `noise` | `.noise` in the track, read and reset states, the track state as the differential held charge | `noise_uv` and its parts | under 10 s |
-| `array` | the extracted hold array alone, two levels per cell | `gain_spread_pct` | under 10 s |
-| `bias` | the bias block alone: supply ramp, 1 uA bias step, 200 uA load steps on `vhold` | `vhold_v`, `start_error_mv`, `loop_overshoot_mv`, `dip_mv`, `load_shift_mv` | under 10 s |
-
-The `bias` testbench feeds the bias block alone from a PMOS mirror, with no input or clock,
-and is run by `make crossed`, outside CI.
-CPU times were read with `time` on `signoff sim` runs at tt, two at once beside two other
-simulations on this 8-core machine (`sfdr` at 0.4 Vpp, `droop` at 85 C, `mismatch` with two
-samples); they vary with the corner. The decks use ngspice's KLU solver, which took about a
-third less CPU time than the default sparse solver on the same `mismatch` sample, with the
-same outputs within 0.03 mV.
-A whole clean-clone run of `.ci/run` is timed under CI below.
-
-`stress_v` is the largest gate-source or gate-drain voltage of every device in the eight
-bootstrap switches and every device on x and h, from reset release on. The `line` deck
-starts with hold nodes set apart by `.ic`, as after a long reset, to show that the reset
-state clamps them. An output sample counts as out of order when it lies more than 30 mV
-from the fitted line through the input three periods earlier, or nearer the place of the
-input one period earlier or later, which is where a slipped or swapped cell puts it. The
-input is taken at the fitted sampling delay after each clock edge (0 to 1 ns).
-
-The carry-over figures of `line` come from a fit, for each cell, of `y[n] = g u[n-3] + c
-y[n-1] + m u[n-7] + o` over the counted samples. Here c is the share of the previous output
-sample, read out of the preceding cell through the follower gates, that stays in the next
-one, and m is the share of the cell's own previous sample. `carry_over_pct` is the mean of
-c over the four cells and `carry_over_spread_pct` the largest minus the smallest, both in
-percent of the previous sample. On the ramp and the sine a carry-over c looks like a
-sampling instant -c periods later, so the sampling delay is fitted again together with c.
-The steps after 200 ns give every cell one sample just after the previous output changed
-sign and one just after its own previous sample did. A record that leaves a cell's
-carry-over undetermined stops the post script with an error instead of giving a figure. A
-line with order errors gets no carry-over figures, and the post script says so on its
-error output. The `line.py --print` table lists g, c with its standard error, and m for
-each cell.
-
-Two faults are planted in copies of the project by `signoff run`: two cells' read gates
-crossed in the non-overlap generator (`tests/faults/crossed_read.patch`, caught by
-`function_typ`), and one capacitor unit of the drawn array moved to another cell
-(`tests/faults/moved_unit.patch`, caught by LVS).
+The routed ring is the hardened view of `rtl/ring.sv`. The line simulates the same RTL
+through ngspice's `d_cosim` with Verilator, followed by kit buffers.
 
 ## Use
 
@@ -224,38 +93,39 @@ make typ     # the whole line at typical with a ramp and a sine, delayed samples
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make typ` took 5.6 CPU minutes in a clean clone, with nothing else running.
-
 | target | what it does |
 |---|---|
 | `make build` | compiles the ring for ngspice's `d_cosim` with `ngspice vlnggen` (Verilator) |
 | `make gds` | draws the hold array with Magic into `build/layout/hold_array.gds` |
 | `make layout` | draws the array, runs `signoff run signoff/hold_array.toml` (DRC, LVS, extraction, the array bench, the layout fault), then the `line` and `sfdr` benches at tt on the extracted array |
-| `make picture` | writes `doc/hold_array_layout.png` from the GDS (committed, generated by `layout/picture.py`) |
-| `make tolerance` | reruns `sfdr` at tt with ten times tighter `reltol` and prints both figures (last run: 76.52 and 76.33 dBc at 0.4 Vpp, 73.67 and 73.17 dBc at 0.6 Vpp) |
-| `make crossed` | runs `line` and `sfdr` at the crossed corners of `benches/corners/crossed.toml`, and `bias` at every corner, outside CI |
+| `make model` | fits the real-number model from transistor runs at tt and compares its SFDR at bin 7 with the transistors' |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the runs of the last `make test` |
+| `make logic` | the ring's reset test and the self-checking testbench around the model, in Icarus |
+| `make flow` | the ring through the stock OpenROAD flow on sky130hd at its slow and fast corners |
+| `make picture` | writes `doc/hold_array_layout.png` from the GDS |
+| `make tolerance` | reruns `sfdr` at tt with ten times tighter `reltol` and prints both figures |
+| `make crossed` | runs `line`, `sfdr` and `bias` at the crossed corners of `benches/corners/crossed.toml`, outside CI |
+| `make supply_step` | the bias block alone, with the supply stepped from 1.8 to 1.98 V at slews from 18 V/us to 1.8 mV/us, outside CI |
 
-The project needs ngspice 45 with XSPICE, Verilator, Magic and netgen, KLayout's Python
-module, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`,
-the project's sign-off tool. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending` the verdict of
-the whole line is SIGNOFF OPEN.
+The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic and netgen,
+Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout's Python module, the sky130A PDK
+under `$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib, and `signoff`, the project's
+sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
+signed off. While rows or parts stand in `signoff/pending` the verdict of the whole line
+is SIGNOFF OPEN. The specification names scipy for the measurement code, which uses numpy
+alone, so scipy is not installed.
 
 ## CI
 
-`.ci/run` installs what it uses (make, g++ and perl from Debian, numpy and pytest from
-PyPI), checks that ngspice, Verilator, Magic and `signoff` are present, and calls
-`make test`. The measurement package uses numpy only, so scipy is not installed. Its last
-clean-clone run, with an empty HOME and CI=true, ended with SIGNOFF PASS for the hold array
-and SIGNOFF OPEN for the line, whose open items are the ones in `signoff/pending`, and
-exited with 0. It took 26.8 minutes and 146.3 CPU minutes on this 8-core machine (pytest,
-both configurations with the 20 mismatch samples and both planted faults), with nothing
-else running, under the aim of 150 CPU minutes. The two clean-clone runs before it, of the
-same circuit and benches, took 152.8 and 151.0 CPU minutes, and a whole `signoff run
-signoff/secdl.toml` in the same clone right after the second took 23.9 minutes and 132.2
-CPU minutes. The fault check's single `line` run took 271 s in that CI run and 242 s in the
-later one, so the machine's speed moves by about 10 % from run to run, and the margin to
-the aim is smaller than that. A `line` run at tt with an empty HOME and CI=true took the
-same CPU time as one without (5.4 minutes). A 2-core machine would need about 75 minutes
-for the whole CI run. The last run with the sparse solver took 35.1 minutes and 183.6 CPU
-minutes, while a `make typ` in another clone shared the machine.
+`.ci/run` installs what it uses (make, g++ and perl from Debian, numpy, pytest and
+matplotlib from PyPI), checks that the tools above are present, and calls `make test`.
+
+Its last clean-clone run, of commit 01c9d33 with an empty HOME and CI=true, passed 161
+tests and ended with SIGNOFF PASS for the hold array and SIGNOFF OPEN for the line, whose
+only open item was the skew goal listed in `signoff/pending`, and exited with 0. All four
+planted faults were caught. It took 26.2 minutes and 150.0 CPU minutes on this 8-core
+machine with nothing else running. Within it the `model` bench took 21.4 CPU minutes and
+8.2 minutes, and the fault check 5.0 minutes. Single runs at tt took about 5 CPU minutes
+for `line`, 7.6 for `sfdr` and `sfdr_skew`, 3.5 for `droop`, 2.4 for a `mismatch` sample,
+2.4 for `flow`, 0.5 for `track` and under 10 s for `noise`, `bias`, `array` and `logic`. A
+2-core machine would need about 75 minutes for the whole run.
