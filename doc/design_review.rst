@@ -249,10 +249,11 @@ and every other block on the schematic, unless a line says otherwise.
   76.52 dBc at 0.4 Vpp and 73.17 against 73.67 dBc at 0.6 Vpp, so the figure moves by 0.19 and 0.50 dB, the second at the
   0.5 dB that the plan allows. The earlier line gave 0.05 and 0.23 dB. The two runs of
   ``make tolerance`` took 28.6 minutes and 48 CPU minutes together on a shared machine.
-- R7: the last clean-clone run of ``.ci/run`` took 26.8 minutes and 146.3 CPU minutes on 8
-  cores (recorded in the secdl overview, under CI), under the aim of 150 CPU minutes. The
-  two runs before it took 152.8 and 151.0 CPU minutes, because the machine's speed moves
-  by about 10 % from run to run. The last run before the KLU solver took 183.6 CPU minutes.
+- R7 and V6: the last clean-clone run of ``.ci/run``, with the model, the logic, the flow
+  and the bias and track benches in, took 26.2 minutes and 150.0 CPU minutes on 8 cores
+  (recorded in the secdl overview, under CI), against the 35 minutes expected. The runs
+  before those parts took 146.3 to 152.8 CPU minutes, because the machine's speed moves by
+  about 10 % from run to run. The last run before the KLU solver took 183.6 CPU minutes.
 - R8: ``droop`` gave 0.121, 0.232 and 0.129 mV at 85 C. In 100 ns copies of the ``sfdr``
   decks that wrote the generator's nodes, the next read gate rose 1.20 ns after the clock
   edge at tt, 1.81 to 1.83 ns at ss_cold and 0.90 ns at ff_hot, later than the plan's 0.6
@@ -325,3 +326,27 @@ and every other block on the schematic, unless a line says otherwise.
 - L3a: the droop deck now steps its input a whole rotation before the reference read-outs.
 - L6: outputs are read 200 ps before the clock edge, and the known-answer tests cover both
   the read instant and the fitted sampling delay.
+- V1 to V3: in the same run ``bias_loop_stability`` gave 87.7, 87.6 and 87.6 degrees at
+  1.98 V (unity gain at 1.9, 1.7 and 2.0 MHz), and ``bias_startup`` 0.90, 0.78 and
+  0.20 us after the 1 us ramp and 0 after the 100 us ramp, at tt, ss_cold and ff_hot. At
+  tt and 1.8 V the loop does not rail as the plan expected: the replica feed runs in
+  triode, the loop gain is 13 dB and the margin 101.8 degrees. At ss_cold and 1.62 V it
+  rails and the testbench prints no margin. With the start-up device's gate tied to ground
+  in a scratch copy, every ramp run ended with the reference branch dead and printed no
+  start-up time. The supply slews of ``make supply_step`` are in the datasheet, under
+  Supply steps.
+- V4: ``model_agreement`` gave 1.81 dB (72.55 dBc on transistors, 70.74 dBc from the
+  model, both limited by the third harmonic at bin 21). The cubic term comes from a slow
+  ramp of the model bench's own, because the ramp inside the ``line`` stimulus was too
+  short (see the design failures, under Model's third-order term from the wrong record).
+  The per-cell gains are fitted to about 0.015 %, not the 0.006 % of the plan, and the
+  bin-7 row met without it.
+- V5: ``flow_violations`` 0, ``setup_slack`` 1.80 ns at the slow corner and ``hold_slack``
+  0.12 ns at the fast one.
+- V6: the quarter-size bootstrap capacitor (``tests/faults/small_bootstrap.patch``) was
+  caught by ``track_settling`` at tt, with 1062.8 ps against 250 ps, in 30 s of simulation.
+- V7: in the ``line`` run at tt both outputs sat at 17.0 mV while ``rst_n`` was low. After
+  release the output common mode came within 5 mV of its final 1.081 V in 46 ns and ``vrd``
+  within 1 mV of its final 0.724 V in 106 ns. The eight discarded samples end about 41 ns
+  after release, so the first counted samples still see the end of the common-mode settling,
+  while every row is taken on the differential output. The datasheet gives these figures.

@@ -55,9 +55,11 @@ half, and the follower gates float low, so both outputs sit near vss (`out_p`
 17.0 mV and `out_n` 17.0 mV at tt). After release the output
 common mode comes within 5 mV of its final 1.081 V in 46 ns,
 and the read level `vrd` within 1 mV of its final 0.724 V in 106 ns,
-because each read dumps charge into it. Both move the common mode only. Every bench discards
-the first eight output samples after release, which covers the output's settling. These
-figures come from the `line` run at tt, read at the end of each read phase.
+because each read dumps charge into it. Both move the common mode. Every bench discards the
+first eight output samples after release, the first of them taken at the first clock edge
+after release, so the first counted samples still see the last of the common-mode settling,
+while every row is taken on the differential output. These figures come from the `line` run
+at tt, read at the end of each read phase.
 
 ## Supply steps
 
