@@ -119,7 +119,13 @@ Four faults are planted in copies of the project by `signoff run`:
 | the ring rotating downward | `tests/faults/ring_downward.patch` | `logic_bench` |
 | one capacitor unit of the drawn array moved to another cell | `tests/faults/moved_unit.patch` | LVS of the hold array |
 
-TBD_FAULT_MODEL
+The quarter-size bootstrap capacitor is the circuit fault that moves the model. In one run
+of `make model` at tt on a patched copy, the fitted track time constant tau0 rose from
+238.9 to 968.2 ps and tau2 from 7.3 to 828.7 ps/V^2, and the slow ramp's cubic term went
+from -1.27 to -49.0 %/V^2. The transistors' SFDR at bin 7 and 0.6 Vpp fell from 72.55 to
+45.76 dBc and the model's to 20.27 dBc, so `model_agreement` missed by 25.5 dB. The fault is
+caught by `track_settling` at tt (1062.8 ps against 250 ps), which takes 30 s, so the model
+bench is not rerun for it.
 
 ## Model
 
