@@ -13,3 +13,13 @@ def line_level(ns, steps=LINE_STEPS):
     for step in steps:
         level = np.where(ns < step, level, -level)
     return level
+
+
+def pulse(time, crossings, width, rise=20e-12):
+    """Trapezoid pulses of height 1.8 V whose rising edges cross 0.9 V at crossings."""
+    level = np.zeros(time.size)
+    for start in crossings - rise / 2:
+        up = np.clip((time - start) / rise, 0.0, 1.0)
+        down = np.clip((time - start - width) / rise, 0.0, 1.0)
+        level = np.maximum(level, up - down)
+    return 1.8 * level

@@ -1,6 +1,6 @@
 import numpy as np
 import pytest
-from line_stimulus import line_level
+from line_stimulus import line_level, pulse
 from wrdata import write_wrdata
 
 from secdl_meas import MeasurementError, Record, clocked_record
@@ -17,14 +17,6 @@ MEMORY = 0.0004
 CURVATURE = 4e-20
 A3 = 0.01
 
-
-def pulse(time, crossings, width, rise=20e-12):
-    level = np.zeros(time.size)
-    for start in crossings - rise / 2:
-        up = np.clip((time - start) / rise, 0.0, 1.0)
-        down = np.clip((time - start - width) / rise, 0.0, 1.0)
-        level = np.maximum(level, up - down)
-    return 1.8 * level
 
 
 def line_case(tmp_path, gains=GAINS, carries=CARRIES, offsets=OFFSETS, memory=MEMORY,

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 import pytest
-from line_stimulus import LINE_STEPS, line_level
+from line_stimulus import LINE_STEPS, line_level, pulse
 from wrdata import write_wrdata
 
 from secdl_meas import MeasurementError, Record, carry_over, clocked_record, sampling_delay
@@ -18,15 +18,6 @@ OFFSET = 0.004
 def input_wave(time):
     return 0.3 * np.sin(2 * math.pi * 25e6 * time + 0.3)
 
-
-def pulse(time, crossings, width, rise=20e-12):
-    """Trapezoid pulses of height 1.8 V whose rising edges cross 0.9 V at crossings."""
-    level = np.zeros(time.size)
-    for start in crossings - rise / 2:
-        up = np.clip((time - start) / rise, 0.0, 1.0)
-        down = np.clip((time - start - width) / rise, 0.0, 1.0)
-        level = np.maximum(level, up - down)
-    return 1.8 * level
 
 
 def clocked_case(tmp_path, true_delay, glitch_before_edge=None, glitch=0.005, tail=2e-9):
