@@ -18,7 +18,6 @@ CURVATURE = 4e-20
 A3 = 0.01
 
 
-
 def line_case(tmp_path, gains=GAINS, carries=CARRIES, offsets=OFFSETS, memory=MEMORY,
               curvature=CURVATURE, a3=A3, true_delay=185e-12, common=0.95):
     """The line stimulus through the fitted equations, cell k taking the samples of the

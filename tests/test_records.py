@@ -19,7 +19,6 @@ def input_wave(time):
     return 0.3 * np.sin(2 * math.pi * 25e6 * time + 0.3)
 
 
-
 def clocked_case(tmp_path, true_delay, glitch_before_edge=None, glitch=0.005, tail=2e-9):
     """A line record whose output is the input three periods earlier, taken true_delay after
     smpb, with an optional glitch on the output for glitch_before_edge before every edge."""
