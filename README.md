@@ -25,10 +25,10 @@ the cell and a non-overlap generator forms the switch phases.
  ibias -------> bias --> vbn, vbc (follower sinks), vrd (read level), vhold, vlow (switch rails)
 ```
 
-The datasheet (`doc/datasheet.md`) gives the pins, operating conditions, timing, reset
-behaviour and every row at every corner. The blocks and benches are described in
-`doc/design.md`, the hold array's layout in `doc/hold_array.rst`, the review of the plan in
-`doc/design_review.rst` and the failures met on the way in `doc/failures.rst`.
+The documents in `doc/` carry the detail. The secdl datasheet gives the pins, operating
+conditions, timing, reset behaviour and every row at every corner. The secdl design notes
+describe the blocks, benches, model, logic and flow, Hold array layout the drawn array,
+Design review the review of the plan, and Design failures the failures met on the way.
 
 ## Pins
 
@@ -77,9 +77,9 @@ row `sfdr_skewed_ring` (the ring outputs 0, 7, 20 and 13 ps late) gave 74.40, 75
 73.52 dBc, and its goal, that the worst skewed figure lies within 1 dB of the worst plain
 one, misses by 0.13 dB. The ring's routed view has 13 logic cells and 16 taps in 216.5 um2,
 and the flow puts its power at 84 to 120 uW. Rows and aims not met are listed with their
-reasons in `signoff/pending`, which `make test` prints, and described in `doc/failures.rst`:
+reasons in `signoff/pending`, which `make test` prints, and described in Design failures:
 the skew goal, the cells' spread of carry-over at ss_cold (0.145 % against an aim of 0.1 %)
-and the track window at ss_cold (8.8 time constants against the 13 that the plan assumed).
+and the track window at ss_cold (8.8 time constants against the 13 of the budget).
 
 The routed ring is the hardened view of `rtl/ring.sv`. The line simulates the same RTL
 through ngspice's `d_cosim` with Verilator, followed by kit buffers.
