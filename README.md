@@ -81,6 +81,14 @@ reasons in `signoff/pending`, which `make test` prints, and described in Design 
 the skew goal, the cells' spread of carry-over at ss_cold (0.145 % against an aim of 0.1 %)
 and the track window at ss_cold (8.8 time constants against the 13 of the budget).
 
+When the supply steps from 1.8 to 1.98 V, `vhold` follows vdd until the replica loop
+brings its clamp in. With ff devices at 85 C, `switch_stress` holds for steps no faster than
+0.6 V/us, which keep `vhold` within the 30 mV left to the limit at 1.98 V. With tt and ss
+devices `vhold` already rises above its 1.98 V level at a static supply (by 38.6 mV at
+1.844 V with ss devices at -40 C, where a `line` run gave 1.963 V), and faster steps were not
+run on the whole line, so no slew is stated for them. The datasheet gives the overshoot at
+each slew from the last `make supply_step`.
+
 The routed ring is the hardened view of `rtl/ring.sv`. The line simulates the same RTL
 through ngspice's `d_cosim` with Verilator, followed by kit buffers.
 
