@@ -249,9 +249,11 @@ and every other block on the schematic, unless a line says otherwise.
   76.52 dBc at 0.4 Vpp and 73.17 against 73.67 dBc at 0.6 Vpp, so the figure moves by 0.19 and 0.50 dB, the second at the
   0.5 dB that the plan allows. The earlier line gave 0.05 and 0.23 dB. The two runs of
   ``make tolerance`` took 28.6 minutes and 48 CPU minutes together on a shared machine.
-- R7 and V6: the last clean-clone run of ``.ci/run``, with the model, the logic, the flow
-  and the bias and track benches in, took 26.2 minutes and 150.0 CPU minutes on 8 cores
-  (recorded in the secdl overview, under CI), against the 35 minutes expected. The runs
+- R7 and V6: the last two clean-clone runs of ``.ci/run``, with the model, the logic, the
+  flow and the bias and track benches in, took 26.2 minutes and 150.0 CPU minutes, and
+  30.6 minutes and 178.6 CPU minutes, on 8 cores (recorded in the secdl overview, under
+  CI), against the 35 minutes expected. The model bench took 21.4 and 26.5 CPU minutes of
+  the same work in the two. The runs
   before those parts took 146.3 to 152.8 CPU minutes, because the machine's speed moves by
   about 10 % from run to run. The last run before the KLU solver took 183.6 CPU minutes.
 - R8: ``droop`` gave 0.121, 0.232 and 0.129 mV at 85 C. In 100 ns copies of the ``sfdr``

@@ -44,7 +44,7 @@ Design review the review of the plan, and Design failures the failures met on th
 ## Results
 
 The figures below come from the `signoff run signoff/secdl.toml` of a clean-clone `.ci/run`
-of commit 01c9d33 on this machine, with every analog block on transistors in ngspice: the
+of commit 01c9d33 on this machine (the run of commit bb24c88 gave the same figures), with every analog block on transistors in ngspice: the
 hold array from its Magic extraction (capacitance only), the other blocks from their
 schematics with estimated junction and wire loads. The array's own row comes from `signoff
 run signoff/hold_array.toml` in the same run. The datasheet lists every row at every corner
@@ -128,12 +128,15 @@ alone, so scipy is not installed.
 `.ci/run` installs what it uses (make, g++ and perl from Debian, numpy, pytest and
 matplotlib from PyPI), checks that the tools above are present, and calls `make test`.
 
-Its last clean-clone run, of commit 01c9d33 with an empty HOME and CI=true, passed 161
-tests and ended with SIGNOFF PASS for the hold array and SIGNOFF OPEN for the line, whose
-only open item was the skew goal listed in `signoff/pending`, and exited with 0. All four
-planted faults were caught. It took 26.2 minutes and 150.0 CPU minutes on this 8-core
-machine with nothing else running. Within it the `model` bench took 21.4 CPU minutes and
-8.2 minutes, and the fault check 5.0 minutes. Single runs at tt took about 5 CPU minutes
-for `line`, 7.6 for `sfdr` and `sfdr_skew`, 3.5 for `droop`, 2.4 for a `mismatch` sample,
-2.4 for `flow`, 0.5 for `track` and under 10 s for `noise`, `bias`, `array` and `logic`. A
-2-core machine would need about 75 minutes for the whole run.
+Its last two clean-clone runs, of commits 01c9d33 and bb24c88 with an empty HOME and
+CI=true, passed 161 and 163 tests and ended with SIGNOFF PASS for the hold array and
+SIGNOFF OPEN for the line, whose only open item was the skew goal listed in
+`signoff/pending`, and exited with 0. All four planted faults were caught. The circuit and
+benches were the same in both, and so was every figure. The first took 26.2 minutes and
+150.0 CPU minutes on this 8-core machine, the second 30.6 minutes and 178.6 CPU minutes,
+each with nothing else running. The `model` bench, the same work in both, took 21.4 and
+26.5 CPU minutes (8.2 and 10.0 minutes), so the machine's speed moved by about a fifth
+between the two runs. The fault check took 5.0 and 5.1 minutes. Single runs at tt took
+about 5 CPU minutes for `line`, 7.6 for `sfdr` and `sfdr_skew`, 3.5 for `droop`, 2.4 for a
+`mismatch` sample, 2.4 for `flow`, 0.5 for `track` and under 10 s for `noise`, `bias`,
+`array` and `logic`. A 2-core machine would need 75 to 90 minutes for the whole run.
