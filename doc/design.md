@@ -137,11 +137,12 @@ input it reads:
     held:   q[n] = v at delay_s after the edge
     read:   y[n+3] = g[k] (q[n] + a3 q[n]^3) + o[k] + c[k] y[n+2] + m[k] q[n-4] + p d[k]
 
-where p counts the periods held beyond the two of steady operation. A cell tracks from its
-own sampling instant, starting at its held value, until its next one, one period later. The
-track is solved in 5 ps steps, exactly for an input that moves linearly within a step, and
-the read-out takes effect at the sampling instant of the edge that starts the read. Every parameter comes from a file (`+secdl_params`)
-that the `model` bench writes, and the model stops on a missing, repeated or garbled one.
+where p counts the periods held beyond the two of steady operation. A cell tracks for one
+period, from the sampling instant of the cell before it to its own, starting at the value it
+last held. The track is solved in 5 ps steps, exactly for an input that moves linearly
+within a step, and a read-out takes effect at the sampling instant of the edge that starts
+the read. Every parameter comes from a file (`+secdl_params`) that the `model` bench
+writes, and the model stops on a missing, repeated or garbled one.
 
 The `model` bench (`model/run.py`) runs five transistor simulations side by side at the
 corner it is given, one thread each, through the configuration's own netlists:
