@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from secdl_meas import MeasurementError, clocked_record, sfdr
+from secdl_meas import MeasurementError, clocked_record, harmonic_dbc, sfdr
 
 RESET_RELEASE = 11e-9
 DISCARD = 8
@@ -21,6 +21,7 @@ def main():
     result = sfdr(counted, fundamental, POINTS)
     print(f"sfdr_dbc = {result.dbc:.2f}")
     print(f"spur_bin = {result.spur_bin}")
+    print(f"hd3_dbc = {harmonic_dbc(counted, fundamental, 3, POINTS):.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 from .records import CarryDelayFit, DelayFit, Record, carry_over, clocked_record, input_at, sampling_delay
-from .figures import CarryFit, CellFit, Sfdr, carry_fit, cell_fit, droop_mv, sfdr, worst_cell
+from .figures import (CarryFit, CellFit, Sfdr, carry_fit, cell_fit, droop_mv, harmonic_dbc, sfdr,
+                      worst_cell)
 from .samples import LagFit, crossings, edges, lag_periods, order_errors, read_instants, sample_at
 from .waveform import MeasurementError, WaveformError, column, differential, read_waveform
 
@@ -21,6 +22,7 @@ __all__ = [
     "crossings",
     "differential",
     "droop_mv",
+    "harmonic_dbc",
     "edges",
     "input_at",
     "lag_periods",

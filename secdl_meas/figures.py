@@ -59,6 +59,29 @@ def sfdr(samples, fundamental_bin, length=64):
     return Sfdr(float(10.0 * np.log10(fundamental / spurs[spur_bin])), spur_bin)
 
 
+def harmonic_dbc(samples, fundamental_bin, order, length=64):
+    """Level of the harmonic of the given order against the fundamental, in dBc, from the bin
+    it aliases to in a coherent record of the given length."""
+    samples = _vector(samples, "samples")
+    if samples.size != length:
+        raise MeasurementError(f"record has {samples.size} samples, expected {length}")
+    if int(order) != order or order < 2:
+        raise MeasurementError(f"harmonic order {order} is not a whole number from 2")
+    if int(fundamental_bin) != fundamental_bin or not 1 <= fundamental_bin <= length // 2 - 1:
+        raise MeasurementError(f"fundamental bin {fundamental_bin} is not in 1..{length // 2 - 1}")
+    folded = (int(order) * int(fundamental_bin)) % length
+    folded = min(folded, length - folded)
+    if folded in (0, fundamental_bin):
+        raise MeasurementError(f"harmonic {order} of bin {fundamental_bin} falls on bin {folded}")
+
+    # the Nyquist bin has no mirror image, so its power is not doubled
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    power[1:length // 2] *= 2.0
+    if power[folded] == 0:
+        return -math.inf
+    return float(10.0 * np.log10(power[folded] / power[int(fundamental_bin)]))
+
+
 def worst_cell(values):
     """Largest signed deviation from the mean and its cell, the lower cell on a tie."""
     values = _vector(values, "values")

@@ -4,6 +4,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from .records import DELAY_STEP, MAX_SAMPLING_DELAY, READ_MARGIN, _usable, input_at
 from .samples import _vector, sample_at
@@ -51,7 +52,7 @@ class CubicFit(NamedTuple):
     rms: float
 
 
-def cubic_fit(u, y, cell_of, cells=CELLS, passes=20):
+def cubic_fit(u, y, cell_of, cells=CELLS):
     """Third-order coefficient a3 of y = G[k] (u + a3 u^3) + O[k], one a3 for all cells, with
     the cells' gains and offsets."""
     u = _vector(u, "u")
@@ -65,26 +66,24 @@ def cubic_fit(u, y, cell_of, cells=CELLS, passes=20):
         if np.unique(u[cell_of == cell]).size < 2:
             raise MeasurementError(f"cell {cell} has fewer than 2 distinct ramp inputs")
 
-    # one shared cubic term as the first guess, then Gauss-Newton on G, O and a3
+    # a linear fit with one shared cubic term starts the nonlinear one
     mask = np.column_stack([cell_of == cell for cell in range(cells)]).astype(float)
     design = np.column_stack([mask * u[:, None], mask, u ** 3])
-    solution, *_ = np.linalg.lstsq(design, y, rcond=None)
-    gains, offsets = solution[:cells], solution[cells:2 * cells]
-    if np.any(gains == 0):
+    start, *_ = np.linalg.lstsq(design, y, rcond=None)
+    if np.any(start[:cells] == 0):
         raise MeasurementError("a cell has zero gain on the ramp")
-    a3 = solution[-1] / gains.mean()
-    for _ in range(passes):
-        gain = mask @ gains
-        model = gain * (u + a3 * u ** 3) + mask @ offsets
-        jacobian = np.column_stack([mask * (u + a3 * u ** 3)[:, None], mask, gain * u ** 3])
-        step, *_ = np.linalg.lstsq(jacobian, y - model, rcond=None)
-        gains = gains + step[:cells]
-        offsets = offsets + step[cells:2 * cells]
-        a3 += step[-1]
-        if abs(step[-1]) < 1e-12 * max(1.0, abs(a3)):
-            residual = y - (mask @ gains) * (u + a3 * u ** 3) - mask @ offsets
-            return CubicFit(float(a3), gains, offsets, float(np.sqrt(np.mean(residual ** 2))))
-    raise MeasurementError(f"the third-order fit did not settle in {passes} passes")
+    start[-1] /= start[:cells].mean()
+
+    def residual(terms):
+        gains, offsets, a3 = terms[:cells], terms[cells:2 * cells], terms[-1]
+        return (mask @ gains) * (u + a3 * u ** 3) + mask @ offsets - y
+
+    result = least_squares(residual, start, method="lm", xtol=1e-15, ftol=1e-15, gtol=1e-15)
+    if not result.success:
+        raise MeasurementError(f"the third-order fit did not settle: {result.message}")
+    terms = result.x
+    return CubicFit(float(terms[-1]), terms[:cells], terms[cells:2 * cells],
+                    float(np.sqrt(np.mean(result.fun ** 2))))
 
 
 def slow_ramp_fit(record, ramp, period, lag=LAG, cells=CELLS, least=12, span=0.8):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from line_stimulus import LINE_STEPS, line_level
 
-from secdl_meas import MeasurementError, carry_fit, cell_fit, droop_mv, sfdr, worst_cell
+from secdl_meas import MeasurementError, carry_fit, cell_fit, droop_mv, harmonic_dbc, sfdr, worst_cell
 
 N = 64
 n = np.arange(N)
@@ -46,6 +46,38 @@ def test_sfdr_nyquist_spur():
     result = sfdr(record, 7)
     assert result.spur_bin == N // 2
     assert result.dbc == pytest.approx(10 * math.log10(0.3**2 / 2 / b**2), abs=0.01)
+
+
+# third harmonic
+
+def test_third_harmonic_folds_to_bin_29():
+    # bin 93 of a 64-point record aliases to bin 29
+    record = tone(0.3, 31) + tone(0.3e-3, 29, phase=0.4) + tone(0.3e-2, 27)
+    assert harmonic_dbc(record, 31, 3) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_third_harmonic_halved_fundamental():
+    spur = tone(0.3e-3, 29, phase=0.4)
+    full = harmonic_dbc(tone(0.3, 31) + spur, 31, 3)
+    half = harmonic_dbc(tone(0.15, 31) + spur, 31, 3)
+    assert half - full == pytest.approx(6.02, abs=0.01)
+
+
+def test_third_harmonic_of_a_low_bin():
+    record = tone(0.3, 7) + tone(0.03, 21) + tone(0.3, 29) * 1e-6
+    assert harmonic_dbc(record, 7, 3) == pytest.approx(-20.0, abs=0.01)
+    assert harmonic_dbc(record, 7, 2) < -200
+
+
+@pytest.mark.parametrize("order", [1, 0, 2.5])
+def test_third_harmonic_rejects_order(order):
+    with pytest.raises(MeasurementError, match="order"):
+        harmonic_dbc(tone(0.3, 31), 31, order)
+
+
+def test_third_harmonic_rejects_short_record():
+    with pytest.raises(MeasurementError, match="expected 64"):
+        harmonic_dbc(tone(0.3, 31)[:60], 31, 3)
 
 
 @pytest.mark.parametrize("fundamental_bin", [0, 32, 40, -1, 6.5])
