@@ -33,7 +33,7 @@ xhold xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3
 + bpb0 on on on smpb rd0 off off off vrd vhold 0 hold_array
 xmux hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3 gp gn rd0 off off off rdb0 on on on
 + rst rstb vdd 0 read_mux
-xfol gp gn out_p out_n vbn vbc vdd 0 follower
+xfol gp gn out_p out_n rst rstb vbn vbc vdd 0 follower
 xbias ibias vbn vbc vrd vhold vlow vdd 0 bias
 xload_p out_p 0 adder_load
 xload_n out_n 0 adder_load

@@ -1,5 +1,5 @@
 * junctions: 0.29 um stripes, drain on the inner stripes
-.subckt follower gp gn outp outn vbn vbc vdd vss
+.subckt follower gp gn outp outn rst rstb vbn vbc vdd vss
 
 * followers, lvt in deep n-well, body on source, sized for about 2.5 mS at 160 uA
 xfp vdd gp outn outn sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
@@ -21,6 +21,13 @@ xcp outn vbc sinkp vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 p
 xsp sinkp vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=73.72 ps=92.15
 xcn outp vbc sinkn vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=73.72 ps=92.15
 xsn sinkn vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=73.72 ps=92.15
+
+* output reset with the gates, twice as wide removed no more of the carry-over
+* A reset of the gates alone left the outputs slewing toward the common mode after it opened,
+* and the followers' gate-source capacitance then put a cubic of the previous output on the
+* floating gates. Shorting the outputs too brings both to rest with the gates.
+xrop outp rstb outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xron outp rst outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output capacitors, 300 fF per output with the adder load
 xop outp vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5

@@ -117,9 +117,13 @@ xl16 l15 l16 vdd vss nol_slow
 xl17 l16 l17 vdd vss nol_slow
 xl18 l17 l18 vdd vss nol_slow
 xl19 l18 l19 vdd vss nol_slow
+xl20 l19 l20 vdd vss nol_slow
+xl21 l20 l21 vdd vss nol_slow
+xl22 l21 l22 vdd vss nol_slow
+xl23 l22 l23 vdd vss nol_slow
 
-* gap: from ck rising until the line turns, sets smpb and holds every read off
-xgap ck_n l18 gap vdd vss nol_nor2 wn=1.5 wp=4.5
+* gap: from ck rising until the line turns, holds every read off until the reset ends
+xgap ck_n l22 gap vdd vss nol_nor2 wn=1.5 wp=4.5
 xsmpbgate ck l19 rst_n smpb_n vdd vss nol_nand3 wn=1.2 wp=1.2
 xsmpb1 smpb_n smpb_a vdd vss nol_inv wn=0.8 wp=2.0
 xsmpb2 smpb_a smpb_b vdd vss nol_inv wn=2.5 wp=6.0
@@ -131,15 +135,17 @@ xsense1 smpb sense1 vdd vss nol_inv
 xsense2 sense1 sense2 vdd vss nol_inv
 xsense3 sense2 smpb_low vdd vss nol_inv
 
-* reset pulse from a fixed tap, the same for every cell
+* reset pulse from fixed taps, the same for every cell
 * all_off only guards against a read gate still on; its rise depends on which input fell
 * last, so timing the pulse from it gave each cell its own carry-over of the previous sample
-* The pulse starts at l12, because at ff_hot all_off rises up to 60 ps before l10 and the
-* nand still moved the start by 14 ps from cell to cell.
+* The pulse runs from l10 to l23 so that the follower outputs settle under it, which a
+* shorter one from l12 to l19 left to the floating gates. all_off still moves the start by
+* up to 16 ps from cell to cell at ff_hot, which the longer pulse makes harmless.
 xalloff rd0 rd1 rd2 rd3 all_off vdd vss nol_nor4 wn=0.5 wp=4.0
-xrstgate l12 l19 all_off rst_pulse_n vdd vss nol_nand3
-xrst rst_pulse_n rst vdd vss nol_inv wn=1.0 wp=2.5
-xrstb rst rstb vdd vss nol_inv wn=0.6 wp=1.5
+xrstgate l10 l23 all_off rst_pulse_n vdd vss nol_nand3
+* rst and rstb also drive the follower's output reset
+xrst rst_pulse_n rst vdd vss nol_inv wn=2.0 wp=5.0
+xrstb rst rstb vdd vss nol_inv wn=1.5 wp=4.0
 
 * reset input, which also holds every read off
 xrin1 rst_n rst_in_n vdd vss nol_inv

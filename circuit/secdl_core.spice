@@ -32,7 +32,7 @@ xhold xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3
 + bpb0 bpb1 bpb2 bpb3 smpb rd0 rd1 rd2 rd3 vrd vhold vss hold_array
 xmux hp0 hp1 hp2 hp3 hn0 hn1 hn2 hn3 gp gn rd0 rd1 rd2 rd3 rdb0 rdb1 rdb2 rdb3
 + rst rstb vdd vss read_mux
-xfol gp gn out_p out_n vbn vbc vdd vss follower
+xfol gp gn out_p out_n rst rstb vbn vbc vdd vss follower
 xbias ibias vbn vbc vrd vhold vlow vdd vss bias
 
 * input bus to eight switches
@@ -62,6 +62,8 @@ crdb0 rdb0 vss 10f
 crdb1 rdb1 vss 10f
 crdb2 rdb2 vss 10f
 crdb3 rdb3 vss 10f
+crst rst vss 15f
+crstb rstb vss 15f
 csmpb smpb vss 20f
 cvrd vrd vss 20f
 cvhold vhold vss 20f

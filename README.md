@@ -117,15 +117,14 @@ make test    # pytest, then signoff run on every configuration in signoff/, then
 
 The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic and netgen,
 Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout's Python module, the sky130A PDK
-under `$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib, and `signoff`, the project's
-sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
-signed off. While rows or parts stand in `signoff/pending` the verdict of the whole line
-is SIGNOFF OPEN. The specification names scipy for the measurement code, which uses numpy
-alone, so scipy is not installed.
+under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the
+project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF
+PASS is signed off. While rows or parts stand in `signoff/pending` the verdict of the whole
+line is SIGNOFF OPEN.
 
 ## CI
 
-`.ci/run` installs what it uses (make, g++ and perl from Debian, numpy, pytest and
+`.ci/run` installs what it uses (make, g++ and perl from Debian, numpy, scipy, pytest and
 matplotlib from PyPI), checks that the tools above are present, and calls `make test`.
 
 Its last two clean-clone runs, of commits 01c9d33 and bb24c88 with an empty HOME and
