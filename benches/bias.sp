@@ -1,4 +1,4 @@
-bias: replica loop gain, start-up from a supply ramp, bias current step and vhold load steps
+bias: replica loop gain, start-up from a supply ramp, bias current step, vhold load steps and a supply sweep
 .option reltol=1e-3 abstol=1e-10 rshunt=1e10 gmin=1e-10
 .param ramp_us=1
 
@@ -74,7 +74,7 @@ end
 let t_ramp = $ramp*1e-6
 let t_end = t_ramp + 18e-6
 set t_end = "$&t_end"
-save v(vbn) v(vbc) v(vrd) v(vhold) v(vlow) v(xbias.vrep) i(vibias)
+save v(vdd) v(vbn) v(vbc) v(vrd) v(vhold) v(vlow) v(xbias.vrep) i(vibias)
 tran 10n $t_end
 
 * Final values are the means over the tenth microsecond after the ramp, so the transient
@@ -147,5 +147,22 @@ meas tran vbump max v(vhold) from=$&t_f to=$&t_g
 meas tran vunloaded find v(vhold) at=$&t_h
 let bump_mv = 1000*(vbump - vunloaded)
 echo "bump_mv = $&bump_mv"
+
+* vhold over the supply range
+* The sweep sets the supply source itself, so neither vdd nor ramp_us moves it. Where the
+* replica loop cannot regulate, vhold follows vdd, so the peak can lie between the corners'
+* supplies. A reference branch short of the bench current anywhere in the sweep prints no peak.
+dc vsupply 1.62 1.98 5m
+let vhold_peak_v = vecmax(v(vhold))
+let at_peak = v(vhold) ge vhold_peak_v
+let vhold_peak_vdd_v = vecmax(v(vdd)*at_peak)
+let sweep_ibias_ua = 1e6*vecmin(i(vibias))
+echo "sweep_ibias_ua = $&sweep_ibias_ua"
+if abs(sweep_ibias_ua - 10) gt 0.5
+  echo "bias: the reference branch carries $&sweep_ibias_ua uA in the supply sweep, so no vhold peak is printed"
+else
+  echo "vhold_peak_v = $&vhold_peak_v"
+  echo "vhold_peak_vdd_v = $&vhold_peak_vdd_v"
+end
 .endc
 .end
