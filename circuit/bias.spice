@@ -47,32 +47,36 @@ xmpz vz pb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.1
 xmz vz vz vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcz vss vz vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* clamp replica, a twentieth of the vhold feed into a fortieth of the clamp
+* clamp replica, a twentieth of the vhold feed into 15 um of clamp
 * The loop sets vg on the replica and never sees vhold, so it is not slewed by the hold
 * nodes' load steps or by the reset state, and the clamp acts at once as a follower.
 xmpq vrep pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmsr vss vg vrep vrep sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 15 um, a shade denser than the main clamp at 1.98 V, so vhold sits at most 4 mV above vrep
+xmsr vss vg vrep vrep sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * replica divider, nine units over ten
-xrd1 vrep dv1 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd2 dv1 dv2 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd3 dv2 dv3 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd4 dv3 dv4 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd5 dv4 dv5 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd6 dv5 dv6 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd7 dv6 dv7 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd8 dv7 dv8 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd9 dv8 vdiv vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd10 vdiv dv9 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd11 dv9 dv10 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd12 dv10 dv11 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd13 dv11 dv12 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd14 dv12 dv13 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd15 dv13 dv14 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd16 dv14 dv15 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd17 dv15 dv16 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd18 dv16 dv17 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrd19 dv17 vss vss sky130_fd_pr__res_high_po w=0.35 l=8
+* The loop regulates only once the replica feed carries the divider current. The 40 um units
+* draw about 2.4 uA, an eighth of the feed, so the loop takes over with some 10 mV across
+* the feed, and vhold never rises past its level at 1.98 V.
+xrd1 vrep dv1 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd2 dv1 dv2 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd3 dv2 dv3 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd4 dv3 dv4 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd5 dv4 dv5 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd6 dv5 dv6 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd7 dv6 dv7 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd8 dv7 dv8 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd9 dv8 vdiv vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd10 vdiv dv9 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd11 dv9 dv10 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd12 dv10 dv11 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd13 dv11 dv12 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd14 dv12 dv13 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd15 dv13 dv14 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd16 dv14 dv15 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd17 dv15 dv16 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd18 dv16 dv17 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrd19 dv17 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * replica loop amplifier
 * The 5 uA tail and the 1.8 pF on vg make vg the dominant pole by far, so the loop settles
@@ -84,7 +88,7 @@ xmla na na vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmlb vg na vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* vhold feed and clamp, 20 and 40 times the replica
+* vhold feed and clamp, 20 and 21 times the replica
 xmph vhold pb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 xmsh vss vg vhold vhold sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 
