@@ -28,12 +28,15 @@ xbias ibias vbn vbc vrd vhold vlow vdd 0 bias
 set num_threads=1
 
 * operating point at the full supply
+* supply_ua holds the 20 uA of the bench's own mirror
 op
 let ibias_ua = 1e6*i(vibias)
 let loop_offset_mv = 1000*(v(xbias.vdiv) - v(xbias.vz))
 let vg_headroom_mv = 1000*(v(vdd) - v(xbias.vg))
+let supply_ua = -1e6*i(vsupply)
 echo "loop_offset_mv = $&loop_offset_mv"
 echo "vg_headroom_mv = $&vg_headroom_mv"
+echo "supply_ua = $&supply_ua"
 let ramp_us_v = v(ramp)
 set ramp = "$&ramp_us_v"
 set ibias_op = "$&ibias_ua"
