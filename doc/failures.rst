@@ -586,3 +586,73 @@ residual of 7.4 uV rms. The model gives 70.74 dBc at bin 21, 1.81 dB from the tr
 The whole-record value stays in the line fit as a nuisance term and is printed as
 ``a3_line_pct_per_v2``. The two harmonics agree in magnitude and not in phase (see the
 design notes, under Model).
+
+vhold rose above its level between the corners' supplies
+--------------------------------------------------------
+
+The replica loop regulates only once the replica feed carries the divider current. With 8 um
+units the divider drew about 10 uA, half of the 20 uA feed, and near vdd the feed is out of
+saturation (0.15 V of saturation voltage at ss_cold), so it carried 10 uA only with some
+50 mV across it. Below that supply the amplifier rails, ``vg`` sits near vdd, both clamps
+are off and ``vhold`` follows vdd. Just above it the replica clamp carries almost nothing,
+while the main clamp at the same ``vg`` must sink the whole main feed, so ``vhold`` stayed
+up to 47 mV above ``vrep``. The ``bias`` testbench now sweeps the supply at DC from 1.62 to
+1.98 V in 5 mV steps, and ``signoff sim signoff/secdl.toml bias`` runs of the schematic gave
+a ``vhold`` peak of 1.791 V at a 1.795 V supply at tt, 1.842 V at 1.845 V at ss_cold and
+1.744 V at 1.745 V at ff_hot, so the ``vhold_peak`` row (at most 1.83 V) missed at ss_cold.
+At ss_cold and 1.844 V the ``line`` bench had given 1.963 V of switch stress (Design review
+of the secdl plan, Review of the finished line, item W1).
+
+Two attempts were run, each with the ``bias`` testbench at the three corners:
+
+#. Divider units of 40 um in place of 8 um, which draw about 2.4 uA, and the replica clamp
+   widened from 8 to 16 um, so that it keeps the main clamp's current density at 1.98 V. The
+   loop then takes over with some 10 mV across the replica feed, and the peak lay at 1.98 V
+   at every corner (1.749, 1.805 and 1.695 V at tt, ss_cold and ff_hot). ``vhold`` at 1.98 V
+   rose by 1.0 mV at ss_cold (1.8039 to 1.8049 V) and by 0.1 mV at tt, so the attempt was
+   not kept.
+#. The same divider with a 15 um replica clamp, slightly denser than the main clamp. The
+   peaks are 1.744, 1.801 and 1.690 V, each at 1.98 V, and ``vhold`` at 1.98 V is 4.5, 2.7
+   and 9.7 mV lower than before at tt, ss_cold and ff_hot. The phase margin at 1.98 V is
+   85.7, 85.4 and 86.0 degrees (87.7, 87.6 and 87.6 before), and the start-up time after a
+   1 us ramp 0.44, 0.79 and 0.165 us (0.90, 0.78 and 0.195 us), and zero after a 100 us
+   ramp. This attempt was kept.
+
+The clamp now also regulates at tt's 1.8 V supply, where ``vhold`` is 1.741 V against
+1.785 V before, so the main feed's current flows through the clamp there. The ``bias``
+testbench's supply current at tt and 1.8 V rose from 276.5 to 411.6 uA, and moved by less
+than 1 uA at 1.98 V and fell by 6.7 uA at ss_cold. ``signoff sim signoff/secdl.toml line
+--corner tt`` gave 2.071 mW against 1.855 mW, 1.866 V of stress against 1.909 V, gain 0.8242
+against 0.8233 and no order error. With ss devices at -40 C and a 1.844 V supply, ``signoff
+sim signoff/secdl.toml line --corner ss_cold --at vdd=1.844`` gave 1.925 V of stress, lag 3
+and no order error. ``signoff sim signoff/secdl.toml noise --corner tt`` gave 313.6 uV
+against 297.0 uV, mostly from the read state (302.7 against 285.0 uV). That testbench's
+follower gates float on 1 Tohm resistors, and in a copy of it the leakage through the off
+clamps left them at 1.355 V in the read state with ``vhold`` 44 mV lower, against 1.689 V
+before, while a read in the line sits near ``vrd`` plus ``vhold`` less 0.9 V, about 1.5 V.
+
+A supply stepped from 1.8 to 1.98 V still lifts ``vhold`` while the amplifier slews ``vg``
+down from vdd. ``signoff sim benches/corners/crossed.toml supply_step --corner
+tt,ss_cold,ff_hot --at vdd=1.98`` runs of the bias block alone gave overshoots of 71.0,
+169.2 and 37.2 mV at 18 V/us at tt, ss_cold and ff_hot, against 154.5, 176.0 and 64.9 mV in
+the last ``make supply_step`` (secdl datasheet, Supply steps), and 0.008, 3.1 and 0.004 mV
+at 1.8 mV/us, against 37.2, 47.7 and 11.0 mV. With ss devices at -40 C the amplifier still
+starts railed at 1.8 V, because the loop takes over only just above that supply.
+
+Supply sweep needed gmin and source stepping at ss_cold
+-------------------------------------------------------
+
+Every ``bias`` log at ss_cold holds 13 "Dynamic gmin stepping failed" and 7 "True gmin
+stepping failed" warnings, all from the DC supply sweep, and none at tt or ff_hot. At those
+points Newton does not converge from the previous point within the iteration limit, and gmin
+or source stepping then converges. Copies of the testbench run with ngspice located the
+cause outside the replica loop. On the block before the fix, Newton failed even with 0.1 mV
+steps, a limit of 1000 iterations left 3 failures, and the warnings remained with the block
+cut down to its reference and mirrors (11 devices). With the testbench's PMOS mirror
+replaced by an ideal 10 uA source into ``ibias``, the present block logged none. The device
+that stalls Newton in the reference was not found (see Warnings in the run logs, which
+supposed it in the replica loop). The solution found is the normal one. An upward and a
+downward sweep agree within 85 uV on ``vhold``, the sweep with the ideal source gives a peak
+within 0.4 mV, and the reference branch carries 9.96 uA or more at every point. The ``line``
+run at ss_cold and 1.844 V logged one "Dynamic gmin stepping failed" in its operating point,
+after which true gmin stepping converged, with lag 3 and no order error.
