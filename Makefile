@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: build typ test clean gds layout picture tolerance crossed supply_step model flow logic datasheet
+.PHONY: build typ test clean gds layout picture tolerance crossed supply_step carry model flow logic datasheet
 
 build: build/ring/ring.so
 
@@ -46,6 +46,10 @@ crossed: build gds
 supply_step:
 	$(SIGNOFF) sim benches/corners/crossed.toml supply_step --corner tt,ss_cold,ff_hot --at vdd=1.98 \
 	  --at rise_ns=10,20,50,100,200,300,500,1000,2000,5000,10000,20000,50000,100000
+
+# share of the previous output and its cube at the locked corners
+carry: build gds
+	$(SIGNOFF) sim benches/corners/crossed.toml carry --corner tt,ss_cold,ff_hot
 
 typ: build gds
 	$(SIGNOFF) sim signoff/secdl.toml line --corner tt

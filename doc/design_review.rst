@@ -5,7 +5,8 @@ The plan was reviewed before design by readers who had no part in it. They worke
 concrete cases by hand and reported only faults that they could show. The table keeps
 each finding, what was done about it, and the run that covers it. A second reading of
 the plan added case S1, a review of the first transistor line added items L1 to L7, and a
-review of the drawn line added items V1 to V7.
+review of the drawn line added items V1 to V7, and a review of the finished line added
+items W1 to W7.
 Status names the last run of each covering bench; a row whose
 figure is still unmet at some corner stands in ``signoff/pending``.
 
@@ -112,8 +113,10 @@ figure is still unmet at some corner stands in ``signoff/pending``.
        cell, so each cell kept its own share of the previous sample. Cell gains differed by
        0.3 to 0.6 % with no mismatch.
      - degrades SFDR and gain spread
-     - The reset starts and ends at fixed taps of the delay line (l12 and l19), late
-       enough that the NOR, which only guards it, has settled at every corner.
+     - The reset starts and ends at fixed taps of the delay line, first l12 and l19, late
+       enough that the NOR, which only guards it, had settled at every corner. Since item W7
+       it runs from l10 to l23, and the outputs settle under it, so the NOR's remaining
+       pull on its start carries over almost nothing.
      - ``mismatch`` without mismatch, ``sfdr`` at every corner, carry-over per cell on
        ``line`` at every corner
    * - L3
@@ -211,6 +214,57 @@ figure is still unmet at some corner stands in ``signoff/pending``.
      - None in the circuit. The datasheet states the outputs during reset and the settling
        after release, which the eight discarded samples cover.
      - ``function_typ``, the datasheet
+   * - W1
+     - Between the corners' supplies ``vhold`` followed vdd above its clamp level, because
+       the replica loop took over only once its feed, out of saturation near vdd, carried
+       the divider's 10 uA. With ss devices at -40 C ``vhold`` was 1.839 V at a 1.844 V
+       supply, where ``line`` gave 1.963 V of stress.
+     - margin of ``switch_stress``
+     - Divider units of 40 um draw about 2.4 uA, so the loop takes over with some 10 mV
+       across the replica feed, and the replica clamp is 15 um. The ``bias`` testbench sweeps
+       the supply at DC and prints the peak of ``vhold``.
+     - project row ``vhold_peak`` (at most 1.83 V) at every corner; one ``line`` run with ss
+       devices at -40 C and 1.844 V
+   * - W2
+     - With ff devices the stress grows with vdd and is highest at -40 C (1.961 V at 1.98 V),
+       which no locked corner runs.
+     - margin of ``switch_stress``
+     - A project row on ``line.stress_v`` with ff devices at 1.98 V and -40 C.
+     - project row ``switch_stress_ff_cold``
+   * - W3
+     - Listing the assembled core in the line's configuration would hide the leaves'
+       layouts, or leave the ``bias``, ``track`` and ``noise`` benches without their leaves.
+     - blocks rows
+     - The line's configuration lists the leaves only, and the core is judged in its own.
+     - open: comes with the drawn blocks
+   * - W4
+     - ``phase_overlaps`` as first written took a read or reset device as off once its gate
+       passed half its swing, while a PMOS passing a node near 1.5 V conducts well past it.
+     - wrong figure
+     - Each device counts as on from the gate level at which it conducts.
+     - open: comes with the drawn generator
+   * - W5
+     - Six more configurations run one after another would take CI to 45 to 55 minutes.
+     - CI time
+     - The small configurations run beside the line's, and the model bench leaves the other
+       workers their cores.
+     - open: comes with the drawn blocks
+   * - W6
+     - The measurement code wrote by hand what scipy does, and scipy was not installed.
+     - minor
+     - The slow ramp's third-order fit uses ``scipy.optimize.least_squares``, and scipy is
+       installed with the other packages.
+     - the fit's known-answer tests
+   * - W7
+     - The ``gp``-``gn`` reset opened while the follower outputs still slewed toward the new
+       common mode, and their gate-source capacitance then put a cubic of the previous output
+       on the floating gates. It was -1.10 of the line's -1.27 %/V^2 third-order term at tt
+       and set the third harmonic at 0.6 Vpp.
+     - margin of ``sfdr_wide``
+     - The follower outputs are shorted together with the gates, and the reset runs from
+       the tenth to the twenty-third stage of a longer delay line, so the outputs settle
+       under it.
+     - project row ``third_order`` at tt; ``sfdr_wide`` at every corner; ``make carry``
 
 Status of the covering runs
 ---------------------------
@@ -219,11 +273,12 @@ The runs named here are the ``signoff run`` of one clean-clone ``.ci/run`` of th
 configuration, with the benches on the KLU solver, the hold array extracted from its layout
 and every other block on the schematic, unless a line says otherwise.
 
-- R1: ``noise`` at tt gives 297 uV rms against the 400 uV limit, in a ``signoff sim`` run
-  after the bench was made to take the differential held charge in the track state (see
+- R1: ``noise`` at tt gives 312 uV rms against the 400 uV limit. An earlier ``signoff sim``
+  run gave 297 uV after the bench was made to take the differential held charge in the track
+  state, before the changes of item W1 and W7 (see
   the design failures, under Noise bench counted the common vhold noise twice). The whole
   run, with the earlier bench, gave 816.66 uV.
-- R2, S1 and L4: ``switch_stress`` gave 1.909, 1.720 and 1.950 V at tt, ss_cold and ff_hot
+- R2, S1 and L4: ``switch_stress`` gave 1.859, 1.723 and 1.950 V at tt, ss_cold and ff_hot
   from reset release, with ``vhold`` clamped by a follower on a replica loop (see the
   design failures, under Switch stress at the supply's top when cold). In a copy of the
   ff_hot ``line`` deck stopped at 40 ns, where the input is constant, the first tracks
@@ -231,16 +286,16 @@ and every other block on the schematic, unless a line says otherwise.
   the reset case adds no stress of its own. That copy was run on an earlier line, with the
   first drawn array and the two-diode ``vhold``. Before the ``vhold`` rail that level was
   2.15 V at ff_hot, which is item L4.
-- R3: the skewed copy gave 74.40, 75.90 and 73.52 dBc against 76.49, 77.44 and 74.65 dBc
-  unskewed. The goal compares the worst figures and misses its 1 dB by 0.13 dB, where the
-  whole run before the change of solver gave 0.88 dB on the same circuit. Sine fits per
-  cell show the skew moving the sampling instants by at most 0.27 ps, and the goal stands in
-  ``signoff/pending`` (see the design failures, under Skew goal within the simulator's
-  spread). On the first drawn array the worst figures differed by
+- R3: the skewed copy gave 76.37, 78.83 and 73.74 dBc against 76.43, 78.55 and 74.54 dBc
+  unskewed. The goal compares the worst figures and is met with 0.80 dB. The run before the
+  read reset was lengthened missed it by 0.13 dB (74.65 against 73.52 dBc), and sine fits
+  per cell of that run showed the skew moving the sampling instants by at most 0.27 ps (see
+  the design failures, under Skew goal within the simulator's spread). On the first drawn
+  array the worst figures differed by
   2.08 dB, and on the schematic array, with the latched clamp release, by 0.12 dB; before
   the latch, by 20 dB.
 - R4, R9, L3 and L7: ``sample_order`` and ``delay`` met at every corner, with fitted
-  sampling delays of 310, 345 and 285 ps after the clock edge. In a ``signoff sim`` run of
+  sampling delays of 270, 335 and 225 ps after the clock edge. In a ``signoff sim`` run of
   ``line`` at ss_cold on the schematic, a full-scale step was read out by every cell within
   0.79 mV.
 - R5: ``delay`` gave 3 periods at every corner.
@@ -256,21 +311,27 @@ and every other block on the schematic, unless a line says otherwise.
   the same work in the two. The runs
   before those parts took 146.3 to 152.8 CPU minutes, because the machine's speed moves by
   about 10 % from run to run. The last run before the KLU solver took 183.6 CPU minutes.
-- R8: ``droop`` gave 0.121, 0.232 and 0.129 mV at 85 C. In 100 ns copies of the ``sfdr``
+- R8: ``droop`` gave 0.154, 0.231 and 0.128 mV at 85 C. In 100 ns copies of the ``sfdr``
   decks that wrote the generator's nodes, the next read gate rose 1.20 ns after the clock
   edge at tt, 1.81 to 1.83 ns at ss_cold and 0.90 ns at ff_hot, later than the plan's 0.6
-  and 1.0 ns, and every row that depends on the read still holds.
-- L1 and L2: ``sfdr`` gave 76.49, 77.44 and 74.65 dBc at 0.4 Vpp, limited by spurs at
-  bins 15 and 16. A sine fit per cell puts the gains within 0.023 % of their mean.
+  and 1.0 ns. The longer reset of item W7 moved it to 1.37, 2.05 and 1.04 ns (staircase
+  runs of the line, see the design failures, under Previous output's cube left on the
+  follower gates), and every row that depends on the read still holds.
+- L1 and L2: ``sfdr`` gave 76.43, 78.55 and 74.54 dBc at 0.4 Vpp, limited by the spur at
+  bin 15. In the run before item W7 a sine fit per cell put the gains within 0.023 % of their
+  mean.
   The first drawn array gave 67.84, 69.24 and 65.37 dBc, and the array's schematic 74 to
   79 dBc.
 - L2, reset timing: in the same 100 ns copies ``rst`` rose 631 to 633, 940 to 946 and 477
   to 480 ps after the clock edge at tt, ss_cold and ff_hot whichever read had ended, and
-  ``all_off`` at least 90, 168 and 56 ps before the l12 tap that starts it.
+  ``all_off`` at least 90, 168 and 56 ps before the l12 tap that started it then. With the
+  reset from l10 (item W7), the staircase runs put its start at 621 to 634, 916 to 923 and
+  474 to 490 ps, so ``all_off`` moves it by up to 16 ps from cell to cell, while every
+  cell's share of the previous output stays within 0.16 % (table below).
 - L2, carry-over: the aim is that every cell keeps the same share of the previous output
   sample, within 0.1 % of that sample. The ``line`` post script fits each cell's share
   beside its gain and its share of its own previous sample, with the sampling delay fitted
-  again (275, 340 and 220 ps at tt, ss_cold and ff_hot). The figures are in percent of the
+  again (265, 340 and 225 ps at tt, ss_cold and ff_hot). The figures are in percent of the
   previous sample, and the standard error from the fit residuals follows each cell's
   figure in parentheses.
 
@@ -285,30 +346,32 @@ and every other block on the schematic, unless a line says otherwise.
        - ``carry_over_pct``
        - ``carry_over_spread_pct``
      * - tt
-       - -0.861 (0.020)
-       - -0.834 (0.038)
-       - -0.810 (0.024)
-       - -0.819 (0.058)
-       - -0.831
-       - 0.051
+       - -0.145 (0.017)
+       - -0.091 (0.041)
+       - -0.112 (0.018)
+       - -0.064 (0.029)
+       - -0.103
+       - 0.081
      * - ss_cold
-       - -0.381 (0.022)
-       - -0.279 (0.069)
-       - -0.313 (0.023)
-       - -0.235 (0.060)
-       - -0.302
-       - 0.145
+       - -0.215 (0.023)
+       - -0.071 (0.066)
+       - -0.090 (0.015)
+       - -0.056 (0.064)
+       - -0.108
+       - 0.159
      * - ff_hot
-       - -1.528 (0.015)
-       - -1.508 (0.031)
-       - -1.474 (0.016)
-       - -1.487 (0.052)
-       - -1.499
-       - 0.055
+       - -0.104 (0.018)
+       - -0.072 (0.034)
+       - -0.018 (0.017)
+       - -0.059 (0.050)
+       - -0.063
+       - 0.086
 
   The aim is met at tt and ff_hot and missed at ss_cold, where cell 0 keeps the largest
-  share, so the row ``carry_over_spread_ss_cold`` stands in ``signoff/pending``. Fitted
-  against each cell's own held charge, the read gives every cell -0.23 to -0.25 % at
+  share, so the row ``carry_over_spread_ss_cold`` stands in ``signoff/pending``. The longer
+  reset of item W7 took the mean share from -0.83, -0.30 and -1.50 % to -0.10, -0.11 and
+  -0.06 %, and left cell 0 about 0.15 % apart at ss_cold, as before. In the run before it,
+  fitted against each cell's own held charge, the read gave every cell -0.23 to -0.25 % at
   ss_cold. The spread comes from the sampling, whose instant is spread over the slow
   ``smpb`` edge at 1.62 V, so every cell holds 0.29 % less on the sine than on the ramp and
   the fit takes that into each cell differently. A sharper ``smpb`` edge and clamp release
@@ -328,17 +391,18 @@ and every other block on the schematic, unless a line says otherwise.
 - L3a: the droop deck now steps its input a whole rotation before the reference read-outs.
 - L6: outputs are read 200 ps before the clock edge, and the known-answer tests cover both
   the read instant and the fitted sampling delay.
-- V1 to V3: in the same run ``bias_loop_stability`` gave 87.7, 87.6 and 87.6 degrees at
-  1.98 V (unity gain at 1.9, 1.7 and 2.0 MHz), and ``bias_startup`` 0.90, 0.78 and
-  0.20 us after the 1 us ramp and 0 after the 100 us ramp, at tt, ss_cold and ff_hot. At
-  tt and 1.8 V the loop does not rail as the plan expected: the replica feed runs in
-  triode, the loop gain is 13 dB and the margin 101.8 degrees. At ss_cold and 1.62 V it
-  rails and the testbench prints no margin. With the start-up device's gate tied to ground
+- V1 to V3: in the same run ``bias_loop_stability`` gave 85.7, 85.4 and 86.0 degrees at
+  1.98 V (unity gain at 2.0, 1.9 and 2.1 MHz), and ``bias_startup`` 0.44, 0.79 and
+  0.17 us after the 1 us ramp and 0 after the 100 us ramp, at tt, ss_cold and ff_hot. At
+  tt and 1.8 V the loop does not rail as the plan expected: since the divider change of
+  item W1 it regulates, with 29.1 dB of loop gain and 89.6 degrees of margin at 0.86 MHz.
+  At ss_cold and 1.62 V it rails and the testbench prints no margin. With the start-up device's gate tied to ground
   in a scratch copy, every ramp run ended with the reference branch dead and printed no
   start-up time. The supply slews of ``make supply_step`` are in the datasheet, under
   Supply steps.
-- V4: ``model_agreement`` gave 1.81 dB (72.55 dBc on transistors, 70.74 dBc from the
-  model, both limited by the third harmonic at bin 21). The cubic term comes from a slow
+- V4: ``model_agreement`` gave 0.11 dB (80.00 dBc on transistors, 80.12 dBc from the
+  model, both limited by the spur at bin 16), against 1.81 dB before item W7, when both
+  were limited by the third harmonic at bin 21. The cubic term comes from a slow
   ramp of the model bench's own, because the ramp inside the ``line`` stimulus was too
   short (see the design failures, under Model's third-order term from the wrong record).
   The per-cell gains are fitted to about 0.015 %, not the 0.006 % of the plan, and the
@@ -352,3 +416,16 @@ and every other block on the schematic, unless a line says otherwise.
   within 1 mV of its final 0.724 V in 106 ns. The eight discarded samples end about 41 ns
   after release, so the first counted samples still see the end of the common-mode settling,
   while every row is taken on the differential output. The datasheet gives these figures.
+- W1: ``vhold_peak`` gave 1.744, 1.801 and 1.690 V at tt, ss_cold and ff_hot, each at the
+  1.98 V end of the sweep, against 1.791, 1.842 and 1.744 V before the divider change. A
+  ``signoff sim signoff/secdl.toml line --corner ss_cold --at vdd=1.844`` run of the
+  present circuit gave 1.927 V of stress (1.963 V before), lag 3 and no order error.
+- W2: ``switch_stress_ff_cold`` gave 1.962 V with ff devices at 1.98 V and -40 C.
+- W3, W4 and W5: open, with the drawing of the remaining blocks; every block but the hold
+  array is still simulated from its schematic and stands in ``signoff/pending``.
+- W6: the tests of the third-order fit pass with ``scipy.optimize.least_squares``.
+- W7: ``third_order`` gave -0.284 %/V^2 at tt (-1.27 %/V^2 before), and ``sfdr_wide``
+  76.47, 77.49 and 74.25 dBc with the third harmonic at -91.64, -77.49 and -93.68 dBc at
+  tt, ss_cold and ff_hot (73.77, 73.09 and 75.32 dBc, and -73.77, -73.09 and -79.61 dBc,
+  before). ``make carry`` gives the carried-over cube at each corner (see the design
+  failures, under Previous output's cube left on the follower gates).

@@ -656,3 +656,59 @@ downward sweep agree within 85 uV on ``vhold``, the sweep with the ideal source 
 within 0.4 mV, and the reference branch carries 9.96 uA or more at every point. The ``line``
 run at ss_cold and 1.844 V logged one "Dynamic gmin stepping failed" in its operating point,
 after which true gmin stepping converged, with lag 3 and no order error.
+
+Previous output's cube left on the follower gates
+-------------------------------------------------
+
+The line's third-order term, -1.27 %/V^2 at tt on the model bench's slow ramp, set the third
+harmonic at 0.6 Vpp (-73.77 dBc at tt and -73.09 dBc at ss_cold at bin 29, -79.61 dBc at
+ff_hot, in ``signoff sim signoff/secdl.toml sfdr --at vin_pp=0.6`` runs of the schematic
+line with the extracted array, before the change). Block runs split it by stage, and -1.10
+%/V^2 of it was a cube of the previous output left on the follower gates by the ``gp``-``gn``
+reset (Design review of the secdl plan, Review of the finished line, item W7).
+
+The mechanism was found with a staircase copy of the ``line`` deck, the forerunner of the
+``carry`` testbench: levels from -0.3 to +0.3 V alternating with zero inputs, the zero
+samples fitted as an offset per cell plus c p + c3 p^3 of the previous output p. At tt it
+gave c = -0.71 % and c3 = -1.86 %/V^2. At the end of the reset, 1.03 ns after the clock
+edge, the outputs still held 12.1 % of the previous output plus a cube of 49 %/V^2, while
+the shorted gates held 3.4 %. By the start of the next read, 165 ps later, the floating
+gates had been pulled to 8.0 % plus a cube of 7.9 %/V^2. The outputs were still slewing
+toward the new common mode when the reset opened, because the side whose gate falls slews
+at the sink current, and the followers' gate-source capacitance carried the rest of that
+movement onto the gates.
+
+Each trial was run as such a staircase with ``signoff sim`` at the corners named:
+
+#. A transmission gate across the outputs, driven by ``rst`` and ``rstb`` (NMOS 4 um, PMOS
+   8 um). At tt c3 fell to -0.07 %/V^2 and c to -0.41 %, and at ff_hot c3 was +0.30 against
+   -0.96 %/V^2. At ss_cold it gave -1.47 against -1.20 %/V^2, because the outputs sit near
+   0.9 V at 1.62 V, where the NMOS has 0.72 V of gate drive and the PMOS little more.
+   Doubling both devices, or a PMOS of 16 or 32 um, left ss_cold at -1.55 and -0.87 %/V^2,
+   and the outputs were still 4 to 9 % off at the end of the reset.
+#. The reset lengthened on a 23-stage delay line, from l12 to l23, with the read start moved
+   from l18 to l22, and the output gate of the first trial. c3 was -0.18, -0.46 and +0.03
+   %/V^2 at tt, ss_cold and ff_hot.
+#. The same, with the reset starting at l10. c3 was -0.12, -0.13 and +0.02 %/V^2, and c
+   -0.02 to -0.03 % at every corner. The pulse lasts 596, 927 and 441 ps, and ``all_off``
+   moves its start by up to 16 ps from cell to cell at ff_hot, which with so little carried
+   over no longer shows. This trial was kept. The read starts 175 ps later at tt (1.37 ns
+   after the edge), 260 ps later at ss_cold (2.05 ns) and 130 ps later at ff_hot (1.04 ns).
+
+The same long reset without the output gate gave c3 of -1.20 and -1.57 %/V^2 at tt and
+ff_hot and -0.06 at ss_cold, so the output gate is needed where it conducts and the long
+reset where it does not. The output gate sits in the follower, which gains the ports ``rst``
+and ``rstb``, and the generator's ``rst`` and ``rstb`` inverters were doubled to drive it.
+
+After the change, the ``signoff run signoff/secdl.toml`` of the clean-clone CI of commit
+CICOMMIT gave a third-order term of -0.284 %/V^2 on the model bench's slow ramp (the
+``third_order`` row, at most 0.5 %/V^2 either way), and the third harmonic at bin 29 at
+0.6 Vpp of -91.64, -77.49 and -93.68 dBc at tt, ss_cold and ff_hot, against -73.77, -73.09
+and -79.61 dBc. SFDR at 0.6 Vpp is 76.47, 77.49 and 74.25 dBc against 73.77, 73.09 and
+75.32 dBc. At ff_hot it is now set by the interleaving spur at bin 15, 1.1 dB lower than
+before, and at ss_cold still by the third harmonic. The model agrees with the transistors
+within 0.11 dB at bin 7 (80.00 against 80.12 dBc, both at bin 16), against 1.81 dB before.
+``make carry`` gave c3 of -0.16, -0.23 and -0.02 %/V^2 and a carry-over of -0.05, -0.02
+and -0.02 % at tt, ss_cold and ff_hot, and the same testbench on the circuit before the
+change -1.68, -1.29 and -1.19 %/V^2 and -0.70, -0.14 and -1.42 %. The read starts later
+and the power at tt rose by 0.04 mW, with every row met at every corner.

@@ -21,6 +21,14 @@ class CellFit(NamedTuple):
     offset_cell: int
 
 
+class CarryCubic(NamedTuple):
+    carry: float
+    cubic: float
+    memory: float
+    offsets: np.ndarray
+    rms: float
+
+
 class CarryFit(NamedTuple):
     gains: np.ndarray
     carries: np.ndarray
@@ -57,6 +65,37 @@ def sfdr(samples, fundamental_bin, length=64):
     if spurs[spur_bin] == 0:
         return Sfdr(math.inf, spur_bin)
     return Sfdr(float(10.0 * np.log10(fundamental / spurs[spur_bin])), spur_bin)
+
+
+def carry_cubic(u, y, discard=8, lag=3, cells=4, zero=1e-4, least=3):
+    """Share of the previous output in the outputs whose own input was zero, as
+    y[n] = o[k] + c p + c3 p^3 + m u[n-lag-cells] with p = y[n-1], one c, c3 and m for all
+    cells and an offset per cell. Sample n is read out of cell (n - lag) mod cells, and m is
+    the share of that cell's own previous input."""
+    u, y = _pair(u, y)
+    if lag < 0 or cells < 1 or discard < 0:
+        raise MeasurementError("discard and lag must not be negative, cells must be positive")
+    n = np.arange(max(discard, lag + cells, 1), y.size)
+    n = n[np.abs(u[n - lag]) < zero]
+    cell_of = (n - lag) % cells
+    for cell in range(cells):
+        if np.count_nonzero(cell_of == cell) < least:
+            raise MeasurementError(f"cell {cell} reads {np.count_nonzero(cell_of == cell)} zero "
+                                   f"inputs, {least} needed")
+    previous = y[n - 1]
+    if not (previous.min() < 0 < previous.max()):
+        raise MeasurementError("the previous outputs of the zero inputs do not take both signs")
+    design = np.column_stack([(cell_of == cell).astype(float) for cell in range(cells)]
+                             + [previous, previous ** 3, u[n - lag - cells]])
+    norms = np.linalg.norm(design, axis=0)
+    if np.any(norms == 0) or np.linalg.matrix_rank(design / norms, tol=1e-6) < cells + 3:
+        raise MeasurementError("the record cannot tell carry-over, its cube and the cell's "
+                               "own previous input apart")
+    solution, *_ = np.linalg.lstsq(design, y[n], rcond=None)
+    residual = y[n] - design @ solution
+    return CarryCubic(float(solution[cells]), float(solution[cells + 1]),
+                      float(solution[cells + 2]), solution[:cells],
+                      float(np.sqrt(np.mean(residual ** 2))))
 
 
 def harmonic_dbc(samples, fundamental_bin, order, length=64):

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 from line_stimulus import LINE_STEPS, line_level
 
-from secdl_meas import MeasurementError, carry_fit, cell_fit, droop_mv, harmonic_dbc, sfdr, worst_cell
+from secdl_meas import (MeasurementError, carry_cubic, carry_fit, cell_fit, droop_mv, harmonic_dbc, sfdr,
+                        worst_cell)
 
 N = 64
 n = np.arange(N)
@@ -328,3 +329,58 @@ def test_droop():
         droop_mv(unheld, held[:-1])
     with pytest.raises(MeasurementError):
         droop_mv([], [])
+
+
+# carry-over of the previous output and its cube
+
+def staircase(carry, cubic, memory=0.0, gain=0.82, offsets=(0.0, 1e-4, -2e-4, 3e-4), lag=3):
+    """Levels from -0.3 to 0.3 V, each followed by two zero inputs, through the line."""
+    levels = -0.3 + 0.05 * ((5 * np.arange(13)) % 13)
+    u = np.concatenate([np.zeros(8)] + [[level, 0.0, 0.0] for level in levels] + [np.zeros(lag)])
+    y = np.zeros(u.size)
+    for index in range(lag, u.size):
+        previous = y[index - 1]
+        own = u[index - lag - 4] if index >= lag + 4 else 0.0
+        y[index] = (gain * u[index - lag] + carry * previous + cubic * previous ** 3
+                    + memory * own + offsets[(index - lag) % 4])
+    return u, y
+
+
+def test_carry_cubic_known_answer():
+    u, y = staircase(-0.004, -0.018, memory=0.003)
+    result = carry_cubic(u, y)
+    assert result.carry == pytest.approx(-0.004, abs=1e-9)
+    assert result.cubic == pytest.approx(-0.018, abs=1e-8)
+    assert result.memory == pytest.approx(0.003, abs=1e-9)
+    assert result.offsets == pytest.approx([0.0, 1e-4, -2e-4, 3e-4], abs=1e-10)
+    assert result.rms < 1e-12
+
+
+def test_carry_cubic_tells_sign_and_size():
+    u, y = staircase(-0.004, 0.036)
+    assert carry_cubic(u, y).cubic == pytest.approx(0.036, abs=1e-8)
+    u, y = staircase(0.004, 0.0)
+    result = carry_cubic(u, y)
+    assert result.carry == pytest.approx(0.004, abs=1e-9)
+    assert abs(result.cubic) < 1e-8
+
+
+def test_carry_cubic_needs_zero_inputs_in_every_cell():
+    u, y = staircase(-0.004, -0.018)
+    u = u.copy()
+    u[u == 0] = 1e-3
+    with pytest.raises(MeasurementError, match="zero"):
+        carry_cubic(u, y)
+
+
+def test_carry_cubic_needs_both_signs():
+    u, y = staircase(-0.004, -0.018)
+    with pytest.raises(MeasurementError, match="both signs"):
+        carry_cubic(np.abs(u), np.abs(y))
+
+
+def test_carry_cubic_rejects_nan():
+    u, y = staircase(-0.004, -0.018)
+    y[20] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        carry_cubic(u, y)

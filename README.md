@@ -44,50 +44,57 @@ Design review the review of the plan, and Design failures the failures met on th
 ## Results
 
 The figures below come from the `signoff run signoff/secdl.toml` of a clean-clone `.ci/run`
-of commit 01c9d33 on this machine (the run of commit bb24c88 gave the same figures), with every analog block on transistors in ngspice: the
+of commit CICOMMIT on this machine, with every analog block on transistors in ngspice: the
 hold array from its Magic extraction (capacitance only), the other blocks from their
 schematics with estimated junction and wire loads. The array's own row comes from `signoff
 run signoff/hold_array.toml` in the same run. The datasheet lists every row at every corner
-with its margin. Limits are the specification's, and `track_settling` is the project's own.
+with its margin. Limits are the specification's, and the rows marked project are the
+project's own.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | function_typ | 0 samples | 0 | | | schematic, extracted array |
 | delay | 3 periods | 3 | 3 | 3 | schematic, extracted array |
 | sample_order | 0 samples | 0 | 0 | 0 | schematic, extracted array |
-| switch_stress | at most 1.98 V | 1.909 V | 1.720 V | 1.950 V | schematic, extracted array |
-| sfdr (0.4 Vpp, bin 31) | at least 50 dBc | 76.49 | 77.44 | 74.65 | schematic, extracted array |
-| sfdr_wide (stretch, 0.6 Vpp) | at least 56 dBc | 73.77 | 73.09 | 75.32 | schematic, extracted array |
-| offset (3 sigma, 20 samples) | within 3 mV | -0.75 to 0.59 mV | | | schematic, extracted array |
-| gain_spread (3 sigma, 20 samples) | within 0.5 % | -0.047 to 0.029 % | | | schematic, extracted array |
-| droop (85 C) | at most 0.5 mV | 0.121 | 0.232 | 0.129 | schematic, extracted array |
-| noise (estimate from `.noise`) | at most 400 uV rms | 297 | | | schematic, extracted array |
-| power | at most 5 mW | 1.86 mW | | | schematic, extracted array |
-| power_low (stretch) | at most 3 mW | 1.86 mW | | | schematic, extracted array |
-| bias_loop_stability (1.98 V) | at least 45 degrees | 87.7 | 87.6 | 87.6 | schematic |
-| bias_startup (1 us and 100 us ramps) | at most 5 us | 0.90, 0 | 0.78, 0 | 0.20, 0 | schematic |
-| model_agreement (0.6 Vpp, bin 7) | at most 3 dB | 1.81 | | | model against the line |
+| switch_stress | at most 1.98 V | 1.859 V | 1.723 V | 1.950 V | schematic, extracted array |
+| sfdr (0.4 Vpp, bin 31) | at least 50 dBc | 76.43 | 78.55 | 74.54 | schematic, extracted array |
+| sfdr_wide (stretch, 0.6 Vpp) | at least 56 dBc | 76.47 | 77.49 | 74.25 | schematic, extracted array |
+| offset (3 sigma, 20 samples) | within 3 mV | -0.86 to 0.77 mV | | | schematic, extracted array |
+| gain_spread (3 sigma, 20 samples) | within 0.5 % | -0.033 to 0.013 % | | | schematic, extracted array |
+| droop (85 C) | at most 0.5 mV | 0.154 | 0.231 | 0.128 | schematic, extracted array |
+| noise (estimate from `.noise`) | at most 400 uV rms | 312 | | | schematic, extracted array |
+| power | at most 5 mW | 2.11 mW | | | schematic, extracted array |
+| power_low (stretch) | at most 3 mW | 2.11 mW | | | schematic, extracted array |
+| bias_loop_stability (1.98 V) | at least 45 degrees | 85.7 | 85.4 | 86.0 | schematic |
+| bias_startup (1 us and 100 us ramps) | at most 5 us | 0.44, 0 | 0.79, 0 | 0.17, 0 | schematic |
+| model_agreement (0.6 Vpp, bin 7) | at most 3 dB | 0.11 | | | model against the line |
 | logic_bench, logic_reset | 0 checks, 0 bits | 0, 0 | | | RTL and model in Icarus |
 | flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 1.80 ns, 0.12 ns | | | routed ring |
-| array_gain_spread (drawn array alone) | within 0.5 % | -0.017 to -0.005 % | | | extracted |
-| track_settling (project) | at most 250 ps | 240.3 ps | | | schematic, extracted array |
+| array_gain_spread (drawn array alone) | within 0.5 % | ARRAYSPREAD | | | extracted |
+| track_settling (project) | at most 250 ps | 244.4 ps | | | schematic, extracted array |
+| sfdr_skewed_ring (project, 0.4 Vpp) | at least 50 dBc | 76.37 | 78.83 | 73.74 | schematic, extracted array |
+| third_order (project, model bench's slow ramp) | within 0.5 %/V^2 | -0.284 %/V^2 | | | schematic, extracted array |
+| vhold_peak (project, supply swept 1.62 to 1.98 V) | at most 1.83 V | 1.744 V | 1.801 V | 1.690 V | schematic |
+| switch_stress_ff_cold (project, ff, 1.98 V, -40 C) | at most 1.98 V | | | 1.962 V | schematic, extracted array |
 
-At bin 7 and 0.6 Vpp the transistors give 72.55 dBc and the model 70.74 dBc. The project's
-row `sfdr_skewed_ring` (the ring outputs 0, 7, 20 and 13 ps late) gave 74.40, 75.90 and
-73.52 dBc, and its goal, that the worst skewed figure lies within 1 dB of the worst plain
-one, misses by 0.13 dB. The ring's routed view has 13 logic cells and 16 taps in 216.5 um2,
-and the flow puts its power at 84 to 120 uW. Rows and aims not met are listed with their
-reasons in `signoff/pending`, which `make test` prints, and described in Design failures:
-the skew goal, the cells' spread of carry-over at ss_cold (0.145 % against an aim of 0.1 %)
-and the track window at ss_cold (8.8 time constants against the 13 of the budget).
+At bin 7 and 0.6 Vpp the transistors give 80.00 dBc and the model 80.12 dBc. The third
+harmonic at bin 31 and 0.6 Vpp (`hd3_dbc` of the `sfdr` bench) lies at -91.6, -77.5 and
+-93.7 dBc at tt, ss_cold and ff_hot, where it was -73.8, -73.1 and -79.6 dBc before the
+follower outputs were reset with the gates and the reset was lengthened. The skew goal, that
+the worst skewed-ring figure lies within 1 dB of the worst plain one, is met with 0.80 dB.
+The ring's routed view has 13 logic cells and 16 taps in 216.5 um2, and the flow puts its
+power at 84 to 120 uW. What is not met or not built yet is listed with its reason in
+`signoff/pending`, which `make test` prints: the cells' spread of carry-over at ss_cold
+(0.159 % against an aim of 0.1 %), the track window at ss_cold (8.8 time constants against
+the 13 of the budget), and the five leaf blocks and the analog core that are not drawn yet.
 
-When the supply steps from 1.8 to 1.98 V, `vhold` follows vdd until the replica loop
-brings its clamp in. With ff devices at 85 C, `switch_stress` holds for steps no faster than
-0.6 V/us, which keep `vhold` within the 30 mV left to the limit at 1.98 V. With tt and ss
-devices `vhold` already rises above its 1.98 V level at a static supply (by 38.6 mV at
-1.844 V with ss devices at -40 C, where a `line` run gave 1.963 V), and faster steps were not
-run on the whole line, so no slew is stated for them. The datasheet gives the overshoot at
-each slew from the last `make supply_step`.
+With a static supply `vhold` stays at or below its level at 1.98 V at every corner. When
+the supply steps from 1.8 to 1.98 V, `vhold` follows vdd until the replica loop brings its
+clamp in. With ff devices at 85 C, `switch_stress` holds for steps no faster than 1.8 V/us,
+which keep `vhold` within the 30 mV left to the limit at 1.98 V. The stress with tt and ss
+devices at 1.98 V has not been run on the whole line with the present bias block, so no slew
+is stated for them. The datasheet gives the overshoot at each slew from the last
+`make supply_step`.
 
 The routed ring is the hardened view of `rtl/ring.sv`. The line simulates the same RTL
 through ngspice's `d_cosim` with Verilator, followed by kit buffers.
@@ -113,6 +120,7 @@ make test    # pytest, then signoff run on every configuration in signoff/, then
 | `make picture` | writes `doc/hold_array_layout.png` from the GDS |
 | `make tolerance` | reruns `sfdr` at tt with ten times tighter `reltol` and prints both figures |
 | `make crossed` | runs `line`, `sfdr` and `bias` at the crossed corners of `benches/corners/crossed.toml`, outside CI |
+| `make carry` | runs the `carry` bench at tt, ss_cold and ff_hot: the previous output's share in the next sample and its cube, outside CI |
 | `make supply_step` | the bias block alone, with the supply stepped from 1.8 to 1.98 V at slews from 18 V/us to 1.8 mV/us, outside CI |
 
 The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic and netgen,

@@ -11,7 +11,7 @@ datasheet.
 | bootstrap switch | `circuit/bootstrap_switch.spice` | 24 um NMOS switch, 10 x 10 um bootstrap MIM, protected discharge path; its logic runs between `vlow` and `vhold` |
 | hold array | `circuit/hold_array.spice`, drawn by `layout/hold_array.tcl` | eight 1 pF MIMs as 32 units in common centroid, every cell with the same neighbours, vss shields between all units, tracks and phase buses, a dummy ring, 40 um cell and 120 um global clamp PMOS, low-threshold read NMOS to `vrd` |
 | read mux | `circuit/read_mux.spice` | transmission gates from each hold node to the follower gates, `gp` to `gn` reset gate |
-| follower | `circuit/follower.spice` | `nfet_01v8_lvt` followers in deep n-well at 160 uA, cascode sinks, 270 fF output MIMs |
+| follower | `circuit/follower.spice` | `nfet_01v8_lvt` followers in deep n-well at 160 uA, cascode sinks, 270 fF output MIMs, a transmission gate that shorts the outputs during the reset |
 | non-overlap generator | `circuit/nonoverlap.spice` | delay-line gap, latched clamp release, cross-coupled track and read gates per cell, reset from fixed taps |
 | bias | `circuit/bias.spice` | wide-swing cascode mirrors from `ibias` with a start-up device, `vrd` diode, `vhold` clamp on a replica loop, `vlow` rail |
 | core | `circuit/secdl_core.spice` | the macro: ring bridges, `buf_2` drivers, the six blocks and estimated wire loads outside the array |
@@ -21,17 +21,27 @@ Cell k tracks while `sel[k]` is high and is read while `sel[k+3 mod 4]` is high.
 rising clock edge `smpb` rises first (the sampling instant). The tracking cell's track
 request is latched while `smpb` is high, so its own clamp opens only after `smpb` has
 risen, from the same clock path, and its `trk` falls after the clamp. The read gate of the
-cell that was read opens, `gp` and `gn` are shorted from the twelfth to the nineteenth stage
+cell that was read opens, `gp` and `gn` are shorted from the tenth to the twenty-third stage
 of the delay line, and the next cell's read gate closes after the short. The cell that was
 read is clamped before its input switch closes.
+
+The follower outputs are shorted together with the gates. A reset of the gates alone ended
+while the outputs were still slewing toward the common mode, and the followers' gate-source
+capacitance then left a cubic of the previous output on the floating gates, which set the
+line's third-order term. The long reset lets the outputs settle at ss_cold, where the output
+short conducts weakly (see Design failures, under Previous output's cube left on
+the follower gates).
 
 The hold nodes clamp to `vhold`. A 400 uA PMOS feed from vdd supplies it and a PMOS
 follower clamps it to 1.9 times `vz`, an NMOS diode biased near its
 zero-temperature-coefficient current, so the clamp level does not rise at the cold end. An
-amplifier sets the follower's gate on a replica (a twentieth of the feed into a fortieth of
-the clamp) and never sees `vhold` itself. In the `bias` testbench at 1.98 V, `vhold` sits at 1.70 V (ff,
-85 C), 1.73 V (ff, -40 C) and 1.80 V (ss, -40 C). Where the supply is too low for the
-clamp, `vhold` follows vdd (1.785 V at tt, 1.620 V at ss_cold). The `smpb` edge lifts the hold nodes about 0.15 V above `vhold`, so
+amplifier sets the follower's gate on a replica (a twentieth of the feed into a clamp of
+15 um against the main clamp's 320 um) and never sees `vhold` itself. Its divider draws about
+2.4 uA, an eighth of the replica feed, so the loop takes over as soon as the supply leaves
+the feed some 10 mV, and `vhold` never rises above its level at 1.98 V. In the `bias` testbench at 1.98 V, `vhold` sits at 1.690 V (ff,
+85 C), 1.744 V (tt, 27 C) and 1.801 V (ss, -40 C), and the clamp also regulates at tt's
+1.8 V (1.741 V). Where the supply is too low for the clamp, `vhold` follows vdd (1.620 V at
+ss_cold), and the supply sweep finds its highest value at 1.98 V at every corner. The `smpb` edge lifts the hold nodes about 0.15 V above `vhold`, so
 this keeps them inside the 1.98 V stress limit. `vrd` comes from an NMOS diode fed with
 20 uA and is highest with slow devices (0.739 V at ss, -40 C). `vlow` sits about 20 mV
 above vss at rest, from a feed into a poly resistor. The switch logic and the `trk` drivers run between
@@ -50,23 +60,32 @@ package `secdl_meas`, which reads each output 200 ps before the clock edge.
 | bench | stimulus | figures | CPU time per run |
 |---|---|---|---|
 | `line` | ramp, 0.6 Vpp bin-8 sine, full-scale steps, 263 ns | `lag_periods`, `order_errors`, `gain`, `sampling_delay_ps`, `stress_v`, `power_mw`, `carry_over_pct`, `carry_over_spread_pct` | 5.0 min |
-| `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin` | 7.6 min |
+| `sfdr` | coherent sine at `{fin_bin}` of 64, 369 ns | `sfdr_dbc`, `spur_bin`, `hd3_dbc` | 7.6 min |
 | `sfdr_skew` | as `sfdr`, ring outputs 7, 20 and 13 ps late | as `sfdr` | 7.7 min |
 | `mismatch` | two dc levels, each cell's second sample of each counted, 109 ns | `offset_mv`, `gain_spread_pct` | 2.4 min a sample |
 | `droop` | dc at plus and minus full scale, clock stopped for three periods twice | `droop_mv` | 3.5 min |
 | `noise` | `.noise` in the track, read and reset states, the track state as the differential held charge | `noise_uv` and its parts | under 10 s |
 | `array` | the extracted hold array alone, two levels per cell | `gain_spread_pct` | under 10 s |
 | `track` | one differential cell alone, stepped to -0.3, 0 and +0.3 V while it tracks | `tau_neg_ps`, `tau_mid_ps`, `tau_pos_ps`, `track_tau_ps` | 30 s |
-| `bias` | the bias block alone: loop gain from an ac run, supply ramp of `{ramp_us}`, 1 uA bias step, 200 uA load steps on `vhold` | `phase_margin_deg`, `startup_us`, `vhold_v`, `loop_overshoot_mv`, `dip_mv`, `load_shift_mv` | 1 to 4 s |
+| `bias` | the bias block alone: loop gain from an ac run, supply ramp of `{ramp_us}`, 1 uA bias step, 200 uA load steps on `vhold`, dc supply sweep from 1.62 to 1.98 V | `phase_margin_deg`, `startup_us`, `vhold_v`, `vhold_peak_v`, `vhold_peak_vdd_v`, `loop_overshoot_mv`, `dip_mv`, `load_shift_mv` | 1 to 4 s |
 | `model` (command) | a `line` run, a slow ramp, a bin-7 sine, a clock stall and the `track` step, then the fitted model | `sfdr_error_db`, both SFDRs, the fitted parameters | 21.7 min (7.3 min wall) |
 | `logic` (command) | the ring's reset test and the self-checking testbench around the model, in Icarus | `bench_failures`, `reset_unknowns` | 5 s |
 | `flow` (command) | the ring through the stock OpenROAD flow on sky130hd | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | 2.4 min |
 | `supply_step` (`make supply_step`) | the bias block alone, supply stepped from 1.8 to 1.98 V | `overshoot_mv` | 3 s a run |
+| `carry` (`make carry`) | levels from -0.3 to +0.3 V, each followed by two zero inputs, 260 ns | `carry_pct`, `carry_cubic_pct_per_v2`, `memory_pct` | 4 min |
 
 The `track` testbench drives one cell's phases from sources with 50 ps edges through 100 ohm,
 its `trk` through a copy of the generator's driver, and reads the time constant from the
 differential x node between 20 % and 2 % of the step (tau = (t2 - t20) / ln 10). It prints
 no figure where x ends more than 3 mV from the input, as for a switch that never turns on.
+
+The `carry` testbench runs the whole line with thirteen levels from -0.3 to +0.3 V, each
+followed by two zero inputs, so that every cell reads zero inputs after a level. The outputs
+whose own input was zero are fitted as an offset per cell plus c p + c3 p^3 of the previous
+output p and m times the cell's own previous input. c3 is the part of the line's
+third-order term that the read path carries over from one sample to the next, referred to
+the output. It runs outside CI, through `make carry` at the three locked corners, because the
+`third_order` row on the model bench already holds the whole term.
 
 The `bias` testbench feeds the bias block alone from a PMOS mirror, with no input or clock.
 The loop gain of the `vhold` replica loop is found without opening it. An ac current into
@@ -74,8 +93,10 @@ The loop gain of the `vhold` replica loop is found without opening it. An ac cur
 T = H / (1 - H). A phase margin is printed only where the loop regulates in the operating
 point (`vdiv` within 5 mV of `vz`, a loop gain above one at 1 Hz and the full bench current),
 which rules out ss_cold at 1.62 V, where the amplifier rails. The locked row takes it at
-1.98 V. At tt and 1.8 V the loop still regulates, with 13 dB of loop gain and a margin of
-101.8 degrees, because the replica feed runs in triode. The start-up time is taken from the
+1.98 V. At tt and 1.8 V the loop regulates, with 29.1 dB of loop gain and a margin of
+89.6 degrees. A dc sweep of the supply from 1.62 to 1.98 V in 5 mV steps prints the highest
+`vhold` and the supply where it occurs, and prints nothing where the reference branch is
+short of the bench current at any point of the sweep. The start-up time is taken from the
 end of the supply ramp until `vbn`, `vbc`, `vrd`, `vhold` and `vlow` stay within 1 % of their
 levels at the end of a long transient. It is zero where they settle with the supply, and no
 figure is printed where the reference branch does not carry `ibias` within 5 % at the end.
@@ -169,15 +190,19 @@ scale each cell's gain and shift its offset. The counted samples start one rotat
 ramp, 119 ns after reset release, because `vrd` settles for about 100 ns and a drift during a
 ramp reads as a bend. A falling ramp gave the same a3 within 0.006 %/V^2.
 
-At tt the transistors and the model both have their largest spur at bin 21, the third
-harmonic of the bin-7 sine, and agree in magnitude. They differ in phase: the transistors'
-harmonic lies at +72 degrees against three times the fundamental's phase, the model's at
--176 degrees, as a negative static cubic gives. A computation with the model's equations
-puts both the bin-7 and the bin-31 harmonic of the transistors within 1.5 dB if 80 to 85 %
-of the ramp's cubic acts on the previous output instead of the present sample, which a ramp
-cannot tell apart. That split has not been confirmed on the circuit, and the model keeps the
-specification's cubic of the present sample, so its bin-31 figures lie below the
-transistors' (see the datasheet).
+At tt the transistors and the model both have their largest spur at bin 16, where the cells'
+offset differences fall (-80.00 and -80.12 dBc at bin 7 and 0.6 Vpp), and the third harmonic
+at bin 21 lies at -89.5 dBc on the transistors and -82.8 dBc in the model. Before the read
+reset was lengthened, a cube of the previous output set that harmonic at about -73 dBc, and
+the ramp's a3 could not tell it from a cube of the present sample, so the two harmonics
+agreed in magnitude but not in phase (see Design failures, under Previous
+output's cube left on the follower gates).
+
+At bin 31 the model's largest spur is the second harmonic at bin 2, from the linear term
+tau1 of its track time constant, which the `track` testbench gives as -2.5 ps/V. With tau1
+set to zero in a scratch copy of the fitted parameters, the model gave 76.43 dBc at 0.6 Vpp
+and bin 31 against the transistors' 76.47 dBc, so its bin-31 figures in the datasheet lie
+below the transistors' for that reason.
 
 ## Logic and flow
 
@@ -207,7 +232,8 @@ high supply and heat. `make crossed` runs `line` and `sfdr` (0.4 Vpp) at the cro
 the specification's ranges also allow, and the `bias` testbench at every corner, with the
 configuration in `benches/corners/crossed.toml`, outside CI. Every figure below is from
 the last `make crossed` (30.7 minutes and 173 CPU minutes on this machine), on the schematic
-with the extracted hold array.
+with the extracted hold array. That run predates the replica divider of item W1 and the
+longer read reset of item W7 of the design review, and has not been repeated since.
 
 | corner | process | vdd | temp | passives | order_errors | gain | stress_v | power | carry-over spread | sfdr |
 |---|---|---|---|---|---|---|---|---|---|---|
