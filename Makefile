@@ -55,15 +55,26 @@ typ: build gds
 	$(SIGNOFF) sim signoff/secdl.toml line --corner tt
 	$(PYTHON) benches/line.py --print build/signoff/secdl.sim.line/spec/line/tt
 
+# pytest and every configuration run side by side, because the line's long benches leave
+# cores idle; each log is printed whole once its run has ended
 test: build gds
-	$(PYTHON) -m pytest -q tests
-	@set -e; for config in signoff/*.toml; do \
+	@mkdir -p build/test; \
+	$(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1 & runs="$$!:pytest"; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/test/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; \
+	for run in $$runs; do \
+	  name=$${run#*:}; \
+	  wait $${run%%:*} || status=1; \
+	  case $$name in pytest) echo "== pytest" ;; *) echo "== $(SIGNOFF) run signoff/$$name.toml" ;; esac; \
+	  cat build/test/$$name.log; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 model: build gds
 	$(SIGNOFF) sim signoff/secdl.toml model --corner tt

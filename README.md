@@ -21,6 +21,7 @@ the cell and a non-overlap generator forms the switch phases.
             +---------------------------------------------------------------|----------------+
                                                                             |  gp-gn reset (rst)
                                                                       follower (lvt, DNW) --> out_n/out_p
+                                                                                  out_p-out_n reset (rst)
  clk, rst_n --> ring (d_cosim) --> buf_2 x4 --> nonoverlap --> smpb, trk, bpb, rd, rdb, rst
  ibias -------> bias --> vbn, vbc (follower sinks), vrd (read level), vhold, vlow (switch rails)
 ```
@@ -105,7 +106,7 @@ Two commands after a clone do all the set-up and checking:
 
 ```
 make typ     # the whole line at typical with a ramp and a sine, delayed samples beside the input
-make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+make test    # pytest and signoff run on every configuration in signoff/, side by side, then signoff/pending
 ```
 
 | target | what it does |

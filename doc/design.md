@@ -72,7 +72,7 @@ package `secdl_meas`, which reads each output 200 ps before the clock edge.
 | `logic` (command) | the ring's reset test and the self-checking testbench around the model, in Icarus | `bench_failures`, `reset_unknowns` | 5 s |
 | `flow` (command) | the ring through the stock OpenROAD flow on sky130hd | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | 2.4 min |
 | `supply_step` (`make supply_step`) | the bias block alone, supply stepped from 1.8 to 1.98 V | `overshoot_mv` | 3 s a run |
-| `carry` (`make carry`) | levels from -0.3 to +0.3 V, each followed by two zero inputs, 260 ns | `carry_pct`, `carry_cubic_pct_per_v2`, `memory_pct` | 4 min |
+| `carry` (`make carry`) | levels from -0.3 to +0.3 V, each followed by two zero inputs, 260 ns | `carry_pct`, `carry_cubic_pct_per_v2`, `memory_pct` | 6 min |
 
 The `track` testbench drives one cell's phases from sources with 50 ps edges through 100 ohm,
 its `trk` through a copy of the generator's driver, and reads the time constant from the
