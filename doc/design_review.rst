@@ -269,8 +269,8 @@ figure is still unmet at some corner stands in ``signoff/pending``.
 Status of the covering runs
 ---------------------------
 
-The runs named here are the ``signoff run`` of one clean-clone ``.ci/run`` of the present
-configuration, with the benches on the KLU solver, the hold array extracted from its layout
+The runs named here are the ``signoff run`` of the clean-clone ``.ci/run`` of commit
+1b455ab, with the benches on the KLU solver, the hold array extracted from its layout
 and every other block on the schematic, unless a line says otherwise.
 
 - R1: ``noise`` at tt gives 312 uV rms against the 400 uV limit. An earlier ``signoff sim``
@@ -304,13 +304,13 @@ and every other block on the schematic, unless a line says otherwise.
   76.52 dBc at 0.4 Vpp and 73.17 against 73.67 dBc at 0.6 Vpp, so the figure moves by 0.19 and 0.50 dB, the second at the
   0.5 dB that the plan allows. The earlier line gave 0.05 and 0.23 dB. The two runs of
   ``make tolerance`` took 28.6 minutes and 48 CPU minutes together on a shared machine.
-- R7 and V6: the last two clean-clone runs of ``.ci/run``, with the model, the logic, the
-  flow and the bias and track benches in, took 26.2 minutes and 150.0 CPU minutes, and
-  30.6 minutes and 178.6 CPU minutes, on 8 cores (recorded in the secdl overview, under
-  CI), against the 35 minutes expected. The model bench took 21.4 and 26.5 CPU minutes of
-  the same work in the two. The runs
-  before those parts took 146.3 to 152.8 CPU minutes, because the machine's speed moves by
-  about 10 % from run to run. The last run before the KLU solver took 183.6 CPU minutes.
+- R7 and V6: the clean-clone run of ``.ci/run`` named here took 30.1 minutes and 187.5
+  CPU minutes on 8 cores (recorded in the secdl overview, under CI), with pytest and both
+  configurations run side by side. The run before it, of the same circuit with the
+  configurations one after another, took 36.2 minutes and 218.2 CPU minutes. The model bench
+  took 25.6 CPU minutes (10.0 minutes) and the line's three faults 5.2 minutes. Earlier runs
+  of the line before items W1 and W7 took 26.2 to 30.6 minutes and 150.0 to 178.6 CPU
+  minutes, and the machine's speed moves by up to a fifth from run to run.
 - R8: ``droop`` gave 0.154, 0.231 and 0.128 mV at 85 C. In 100 ns copies of the ``sfdr``
   decks that wrote the generator's nodes, the next read gate rose 1.20 ns after the clock
   edge at tt, 1.81 to 1.83 ns at ss_cold and 0.90 ns at ff_hot, later than the plan's 0.6
@@ -410,12 +410,14 @@ and every other block on the schematic, unless a line says otherwise.
 - V5: ``flow_violations`` 0, ``setup_slack`` 1.80 ns at the slow corner and ``hold_slack``
   0.12 ns at the fast one.
 - V6: the quarter-size bootstrap capacitor (``tests/faults/small_bootstrap.patch``) was
-  caught by ``track_settling`` at tt, with 1062.8 ps against 250 ps, in 30 s of simulation.
+  caught by ``track_settling`` at tt, with 1029.2 ps against 250 ps, in about a minute of
+  simulation.
 - V7: in the ``line`` run at tt both outputs sat at 17.0 mV while ``rst_n`` was low. After
-  release the output common mode came within 5 mV of its final 1.081 V in 46 ns and ``vrd``
-  within 1 mV of its final 0.724 V in 106 ns. The eight discarded samples end about 41 ns
-  after release, so the first counted samples still see the end of the common-mode settling,
-  while every row is taken on the differential output. The datasheet gives these figures.
+  release the output common mode came within 5 mV of its final 1.040 V in 111 ns and ``vrd``
+  within 1 mV of its final 0.724 V in 86 ns (46 and 106 ns before items W1 and W7, with a
+  final 1.081 V). The eight discarded samples end about 41 ns after release, so the first
+  counted samples still see the common-mode settling, while every row is taken on the
+  differential output. The datasheet gives these figures.
 - W1: ``vhold_peak`` gave 1.744, 1.801 and 1.690 V at tt, ss_cold and ff_hot, each at the
   1.98 V end of the sweep, against 1.791, 1.842 and 1.744 V before the divider change. A
   ``signoff sim signoff/secdl.toml line --corner ss_cold --at vdd=1.844`` run of the

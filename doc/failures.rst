@@ -684,8 +684,8 @@ Each trial was run as such a staircase with ``signoff sim`` at the corners named
    8 um). At tt c3 fell to -0.07 %/V^2 and c to -0.41 %, and at ff_hot c3 was +0.30 against
    -0.96 %/V^2. At ss_cold it gave -1.47 against -1.20 %/V^2, because the outputs sit near
    0.9 V at 1.62 V, where the NMOS has 0.72 V of gate drive and the PMOS little more.
-   Doubling both devices, or a PMOS of 16 or 32 um, left ss_cold at -1.55 and -0.87 %/V^2,
-   and the outputs were still 4 to 9 % off at the end of the reset.
+   Doubling both devices gave +0.31 %/V^2 at tt, and a PMOS of 16 or 32 um left ss_cold at
+   -1.55 and -0.87 %/V^2, with the outputs still 4 to 9 % off at the end of the reset.
 #. The reset lengthened on a 23-stage delay line, from l12 to l23, with the read start moved
    from l18 to l22, and the output gate of the first trial. c3 was -0.18, -0.46 and +0.03
    %/V^2 at tt, ss_cold and ff_hot.
@@ -701,7 +701,7 @@ reset where it does not. The output gate sits in the follower, which gains the p
 and ``rstb``, and the generator's ``rst`` and ``rstb`` inverters were doubled to drive it.
 
 After the change, the ``signoff run signoff/secdl.toml`` of the clean-clone CI of commit
-CICOMMIT gave a third-order term of -0.284 %/V^2 on the model bench's slow ramp (the
+1b455ab gave a third-order term of -0.284 %/V^2 on the model bench's slow ramp (the
 ``third_order`` row, at most 0.5 %/V^2 either way), and the third harmonic at bin 29 at
 0.6 Vpp of -91.64, -77.49 and -93.68 dBc at tt, ss_cold and ff_hot, against -73.77, -73.09
 and -79.61 dBc. SFDR at 0.6 Vpp is 76.47, 77.49 and 74.25 dBc against 73.77, 73.09 and

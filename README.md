@@ -45,7 +45,7 @@ Design review the review of the plan, and Design failures the failures met on th
 ## Results
 
 The figures below come from the `signoff run signoff/secdl.toml` of a clean-clone `.ci/run`
-of commit CICOMMIT on this machine, with every analog block on transistors in ngspice: the
+of commit 1b455ab on this machine, with every analog block on transistors in ngspice: the
 hold array from its Magic extraction (capacitance only), the other blocks from their
 schematics with estimated junction and wire loads. The array's own row comes from `signoff
 run signoff/hold_array.toml` in the same run. The datasheet lists every row at every corner
@@ -71,7 +71,7 @@ project's own.
 | model_agreement (0.6 Vpp, bin 7) | at most 3 dB | 0.11 | | | model against the line |
 | logic_bench, logic_reset | 0 checks, 0 bits | 0, 0 | | | RTL and model in Icarus |
 | flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 1.80 ns, 0.12 ns | | | routed ring |
-| array_gain_spread (drawn array alone) | within 0.5 % | ARRAYSPREAD | | | extracted |
+| array_gain_spread (drawn array alone) | within 0.5 % | -0.017 to -0.005 % | | | extracted |
 | track_settling (project) | at most 250 ps | 244.4 ps | | | schematic, extracted array |
 | sfdr_skewed_ring (project, 0.4 Vpp) | at least 50 dBc | 76.37 | 78.83 | 73.74 | schematic, extracted array |
 | third_order (project, model bench's slow ramp) | within 0.5 %/V^2 | -0.284 %/V^2 | | | schematic, extracted array |
@@ -136,15 +136,17 @@ line is SIGNOFF OPEN.
 `.ci/run` installs what it uses (make, g++ and perl from Debian, numpy, scipy, pytest and
 matplotlib from PyPI), checks that the tools above are present, and calls `make test`.
 
-Its last two clean-clone runs, of commits 01c9d33 and bb24c88 with an empty HOME and
-CI=true, passed 161 and 163 tests and ended with SIGNOFF PASS for the hold array and
-SIGNOFF OPEN for the line, whose only open item was the skew goal listed in
-`signoff/pending`, and exited with 0. All four planted faults were caught. The circuit and
-benches were the same in both, and so was every figure. The first took 26.2 minutes and
-150.0 CPU minutes on this 8-core machine, the second 30.6 minutes and 178.6 CPU minutes,
-each with nothing else running. The `model` bench, the same work in both, took 21.4 and
-26.5 CPU minutes (8.2 and 10.0 minutes), so the machine's speed moved by about a fifth
-between the two runs. The fault check took 5.0 and 5.1 minutes. Single runs at tt took
-about 5 CPU minutes for `line`, 7.6 for `sfdr` and `sfdr_skew`, 3.5 for `droop`, 2.4 for a
-`mismatch` sample, 2.4 for `flow`, 0.5 for `track` and under 10 s for `noise`, `bias`,
-`array` and `logic`. A 2-core machine would need 75 to 90 minutes for the whole run.
+Its last clean-clone run, of commit 1b455ab with an empty HOME and CI=true, passed 175
+tests, ended with SIGNOFF PASS for the hold array and for the line, and exited with 0. All
+four planted faults were caught: the crossed read gates with 37 order errors, the
+quarter-size bootstrap capacitor with a 1029.2 ps track time constant, the downward ring
+with 240 failed checks and the moved capacitor unit by LVS. It took 30.1 minutes and
+187.5 CPU minutes on this 8-core machine with nothing else running. `make test` runs pytest
+and both configurations side by side, so the hold array's run (about 2 minutes, with its
+DRC, LVS, extraction, array bench and fault) and pytest (1.8 minutes) lie under the line's.
+The line's spec rows took 24.4 minutes and its three faults 5.2 minutes. The `model` bench
+took 25.6 CPU minutes (10.0 minutes), and the run before, of the same circuit, 36.2 minutes
+and 218.2 CPU minutes with the configurations one after another, so the machine's speed
+moves by up to a fifth between runs. The bench table of the secdl design notes gives the
+CPU time of single runs at tt. A 2-core machine would need at least 94 minutes, the CPU
+minutes of this run over two cores.

@@ -68,7 +68,7 @@ package `secdl_meas`, which reads each output 200 ps before the clock edge.
 | `array` | the extracted hold array alone, two levels per cell | `gain_spread_pct` | under 10 s |
 | `track` | one differential cell alone, stepped to -0.3, 0 and +0.3 V while it tracks | `tau_neg_ps`, `tau_mid_ps`, `tau_pos_ps`, `track_tau_ps` | 30 s |
 | `bias` | the bias block alone: loop gain from an ac run, supply ramp of `{ramp_us}`, 1 uA bias step, 200 uA load steps on `vhold`, dc supply sweep from 1.62 to 1.98 V | `phase_margin_deg`, `startup_us`, `vhold_v`, `vhold_peak_v`, `vhold_peak_vdd_v`, `loop_overshoot_mv`, `dip_mv`, `load_shift_mv` | 1 to 4 s |
-| `model` (command) | a `line` run, a slow ramp, a bin-7 sine, a clock stall and the `track` step, then the fitted model | `sfdr_error_db`, both SFDRs, the fitted parameters | 21.7 min (7.3 min wall) |
+| `model` (command) | a `line` run, a slow ramp, a bin-7 sine, a clock stall and the `track` step, then the fitted model | `sfdr_error_db`, both SFDRs, the fitted parameters | 25.6 min (10.0 min wall) |
 | `logic` (command) | the ring's reset test and the self-checking testbench around the model, in Icarus | `bench_failures`, `reset_unknowns` | 5 s |
 | `flow` (command) | the ring through the stock OpenROAD flow on sky130hd | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | 2.4 min |
 | `supply_step` (`make supply_step`) | the bias block alone, supply stepped from 1.8 to 1.98 V | `overshoot_mv` | 3 s a run |
