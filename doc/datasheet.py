@@ -26,6 +26,7 @@ SFDR_RELEASE = 11e-9
 DISCARD = 8
 POINTS = 64
 SOURCES = {"layout": "extracted", "schematic": "schematic"}
+CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 class DatasheetError(RuntimeError):
@@ -234,6 +235,20 @@ def reset_behaviour(run):
     }
 
 
+def global_switch_delays(run):
+    """Mean time from each counted rising clock edge to smpb's crossing of half the supply,
+    from the line run at each locked corner."""
+    delays = {}
+    for corner in CORNERS:
+        folder = run_folder(run, "line", corner)
+        record = clocked_record(folder / "line.txt", LINE_RELEASE)
+        counted = record.instants[DISCARD:] - record.edges[DISCARD:]
+        if counted.size == 0:
+            raise DatasheetError(f"{folder}: no counted edge after the {DISCARD} discarded")
+        delays[f"smpb_{corner}_ns"] = float(np.mean(counted)) * 1e9
+    return delays
+
+
 def _settle(time, signal, final, band):
     outside = np.flatnonzero((np.abs(signal - final) > band) & (time > LINE_RELEASE))
     if outside.size == 0:
@@ -340,12 +355,14 @@ def main():
                                                        args.out / "datasheet_sfdr_amplitude.png")
         model = model_parameters(model_folder)
         reset = reset_behaviour(line_run)
+        switch_delays = global_switch_delays(line_run)
         line_verdict, line_time = describe_run(line_run)
         array_verdict, array_time = describe_run(array_run)
     except (DatasheetError, MeasurementError, OSError) as error:
         sys.exit(f"datasheet: {error}")
 
     fields = dict(reset)
+    fields.update(switch_delays)
     fields.update({f"model_{name}": value for name, value in model.items()})
     fields.update(
         table=table,

@@ -4,11 +4,11 @@ Design review
 The plan was reviewed before design by readers who had no part in it. They worked
 concrete cases by hand and reported only faults that they could show. The table keeps
 each finding, what was done about it, and the run that covers it. A second reading of
-the plan added case S1, a review of the first transistor line added items L1 to L7, and a
-review of the drawn line added items V1 to V7, and a review of the finished line added
-items W1 to W7.
-Status names the last run of each covering bench; a row whose
-figure is still unmet at some corner stands in ``signoff/pending``.
+the plan added case S1, a review of the first transistor line added items L1 to L7, a
+review of the drawn line added items V1 to V7, a review of the finished line added items W1
+to W7, and a reading of the documents against the circuit added item D1. Status names the
+last run of each covering bench; a row whose figure is still unmet at some corner stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -265,6 +265,12 @@ figure is still unmet at some corner stands in ``signoff/pending``.
        the tenth to the twenty-third stage of a longer delay line, so the outputs settle
        under it.
      - project row ``third_order`` at tt; ``sfdr_wide`` at every corner; ``make carry``
+   * - D1
+     - README and datasheet said the global switch alone sets the sampling instant; input
+       changes before the cell's clamp opens still enter the sample.
+     - misleads users
+     - Both now say so; the datasheet asks a steady input until then.
+     - the datasheet
 
 Status of the covering runs
 ---------------------------

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from line_stimulus import pulse
+from wrdata import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
@@ -83,3 +85,38 @@ def test_spur_ranges_in_order():
 
 def test_spur_ranges_one_bin():
     assert datasheet.spur_ranges([0.1, 0.2], [29, 29]) == "The largest spur lies at bin 29 from 0.1 to 0.2 Vpp."
+
+
+# global switch edge after the clock edge
+
+def write_line_run(run, corner, smpb_delay, count=24):
+    """A line record at one corner whose smpb rises smpb_delay after every clock edge."""
+    folder = run / "spec" / "line" / corner
+    folder.mkdir(parents=True)
+    edges = 2.5e-9 + 5e-9 * np.arange(count)
+    time = np.unique(np.round(np.arange(0.0, edges[-1] + 2e-9, 10e-12), 15))
+    write_wrdata(folder / "line.txt", {
+        "time": time,
+        "v(vd)": np.zeros(time.size),
+        "v(clk)": pulse(time, edges, 2.5e-9),
+        "v(out_p)": np.full(time.size, 0.9),
+        "v(out_n)": np.full(time.size, 0.9),
+        "v(xdut.smpb)": pulse(time, edges + smpb_delay, 2e-9),
+    })
+
+
+def test_global_switch_delay_at_each_corner(tmp_path):
+    for corner, delay in (("tt", 0.44e-9), ("ss_cold", 0.6e-9), ("ff_hot", 0.35e-9)):
+        write_line_run(tmp_path, corner, delay)
+    # a run of the line at another temperature is not a locked corner's
+    write_line_run(tmp_path, "ff_hot_temp_-40", 0.9e-9)
+    delays = datasheet.global_switch_delays(tmp_path)
+    assert delays == pytest.approx({"smpb_tt_ns": 0.44, "smpb_ss_cold_ns": 0.6,
+                                    "smpb_ff_hot_ns": 0.35}, abs=0.005)
+
+
+def test_global_switch_delay_without_a_corner_fails(tmp_path):
+    write_line_run(tmp_path, "tt", 0.44e-9)
+    write_line_run(tmp_path, "ff_hot", 0.35e-9)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.global_switch_delays(tmp_path)

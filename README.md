@@ -8,9 +8,10 @@ the gate load of the next stage's four-input adders.
 Four identical cells rotate. In each period one cell tracks the input, two hold and one is
 read. Each cell samples through capacitor-bootstrapped NMOS switches onto 1 pF MIM
 capacitors, and the charge is frozen on the capacitor's hold node (bottom-plate sampling).
-The sampling instant is set by one global switch per side, opened from the clock through a
-single path, so the ring's skew does not move it. A one-hot ring in SystemVerilog picks
-the cell and a non-overlap generator forms the switch phases.
+One global switch per side, opened from the clock through a single path, freezes most of
+the held charge, and each cell's own clamp, released from the same path, freezes the rest,
+so the ring's skew barely reaches the sampling instant. A one-hot ring in SystemVerilog
+picks the cell and a non-overlap generator forms the switch phases.
 
 ```
             +---------------- hold_array (drawn, 4 cells x 2 sides, 1 pF each) -------------+

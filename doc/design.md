@@ -18,9 +18,10 @@ datasheet.
 | ring | `rtl/ring.sv` | four-state one-hot ring, rotating upward from `0001` |
 
 Cell k tracks while `sel[k]` is high and is read while `sel[k+3 mod 4]` is high. At each
-rising clock edge `smpb` rises first (the sampling instant). The tracking cell's track
-request is latched while `smpb` is high, so its own clamp opens only after `smpb` has
-risen, from the same clock path, and its `trk` falls after the clamp. The read gate of the
+rising clock edge `smpb` rises first and opens the global switches, which freeze most of
+the held charge. The tracking cell's track request is latched while `smpb` is high, so its
+own clamp, which freezes the rest, opens only after `smpb` has risen, from the same clock
+path, and its `trk` falls after the clamp. The read gate of the
 cell that was read opens, `gp` and `gn` are shorted from the tenth to the twenty-third stage
 of the delay line, and the next cell's read gate closes after the short. The cell that was
 read is clamped before its input switch closes.
@@ -159,11 +160,13 @@ input it reads:
     read:   y[n+3] = g[k] (q[n] + a3 q[n]^3) + o[k] + c[k] y[n+2] + m[k] q[n-4] + p d[k]
 
 where p counts the periods held beyond the two of steady operation. A cell tracks for one
-period, from the sampling instant of the cell before it to its own, starting at the value it
-last held. The track is solved in 5 ps steps, exactly for an input that moves linearly
+period, from the sampling instant of the cell before it to its own, starting at the value
+it last held. The track is solved in 5 ps steps, exactly for an input that moves linearly
 within a step, and a read-out takes effect at the sampling instant of the edge that starts
-the read. Every parameter comes from a file (`+secdl_params`) that the `model` bench
-writes, and the model stops on a missing, repeated or garbled one.
+the read. The model freezes each sample at the one instant delay_s after its edge, so it
+does not show the share of an input change that still enters the transistors' sample after
+it, before the cell's own clamp opens. Every parameter comes from a file (`+secdl_params`)
+that the `model` bench writes, and the model stops on a missing, repeated or garbled one.
 
 The `model` bench (`model/run.py`) runs five transistor simulations side by side at the
 corner it is given, one thread each, through the configuration's own netlists:
