@@ -5,13 +5,14 @@ secdl is a differential sampled-analog delay line, a hard macro on SKY130. Every
 at 200 MS/s appears at the output exactly three clock periods later. Four cells rotate, each
 with capacitor-bootstrapped input switches and 1 pF MIM hold capacitors per side, sampled on
 the capacitors' hold nodes (bottom-plate sampling). One global switch per side, opened from
-the clock through a single path, sets the sampling instant, so the cell-select ring's skew
-does not move it. The output drives the gate load of the four-input adders of the next
+the clock through a single path, freezes most of the held charge, and each cell's own clamp,
+released from the same path, freezes the rest, so the cell-select ring's skew barely reaches
+the sampling instant. The output drives the gate load of the four-input adders of the next
 stage of a radix-4 pipeline analog FFT.
 
-Every figure on this page comes from the `signoff run` of commit 1b455ab that finished at
-2026-12-21 06:34 UTC (verdict SIGNOFF PASS), and from the `signoff run signoff/hold_array.toml`
-of the same commit that finished at 2026-12-21 06:05 UTC (SIGNOFF PASS), unless another run
+Every figure on this page comes from the `signoff run` of commit 2e51503 that finished at
+2026-12-21 18:20 UTC (verdict SIGNOFF PASS), and from the `signoff run signoff/hold_array.toml`
+of the same commit that finished at 2026-12-21 18:04 UTC (SIGNOFF PASS), unless another run
 is named. The line was simulated with every analog block on transistors in ngspice: the hold
 array from its Magic extraction (capacitance only), the other blocks from their schematics
 with estimated junction and wire loads.
@@ -47,6 +48,17 @@ The ring resets to `0001` and rotates upward. The input is sampled 270 ps
 after the rising clock edge at tt (the sampling delay fitted by the `line` bench), and the
 sample is valid at the output from the next read phase's settling until the clock edge three
 periods after it was taken. The measurement reads each output 200 ps before the clock edge.
+
+The input must stay steady until the tracking cell's own clamp opens. The global switches
+open as `smpb` rises, but until the cell's `bpb` rises its hold node stays joined to the
+side's shared node, whose capacitance keeps taking charge from the hold capacitor while the
+input switch still tracks, so a change of the input in that time still enters the sample in
+part. An input that changes once a period, such as the output of a previous sampled stage,
+must therefore hold its level until that clamp has opened. `smpb` crosses half the supply
+0.44, 0.60 and 0.36 ns after the rising clock
+edge at tt, ss_cold and ff_hot (the mean over the counted edges of each corner's `line` run).
+The clamp is released from `smpb` through three sensing stages and the cell's clamp gates, so
+it opens later still; no run records its edge, and this page gives no time for it.
 
 ## Reset and start of operation
 
