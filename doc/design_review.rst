@@ -266,10 +266,10 @@ last run of each covering bench; a row whose figure is still unmet at some corne
        under it.
      - project row ``third_order`` at tt; ``sfdr_wide`` at every corner; ``make carry``
    * - D1
-     - README and datasheet said the global switch alone sets the sampling instant; input
-       changes before the cell's clamp opens still enter the sample.
+     - README and datasheet gave the global switch alone the sampling instant; input changes
+       before the cell clamp opens still enter the sample.
      - misleads users
-     - Both now say so; the datasheet asks a steady input until then.
+     - Both name the cell clamp; the datasheet asks for steady input until then.
      - the datasheet
 
 Status of the covering runs

@@ -106,17 +106,17 @@ def write_line_run(run, corner, smpb_delay, count=24):
 
 
 def test_global_switch_delay_at_each_corner(tmp_path):
-    for corner, delay in (("tt", 0.44e-9), ("ss_cold", 0.6e-9), ("ff_hot", 0.35e-9)):
+    for corner, delay in (("tt", 0.45e-9), ("ss_cold", 0.62e-9), ("ff_hot", 0.33e-9)):
         write_line_run(tmp_path, corner, delay)
     # a run of the line at another temperature is not a locked corner's
     write_line_run(tmp_path, "ff_hot_temp_-40", 0.9e-9)
     delays = datasheet.global_switch_delays(tmp_path)
-    assert delays == pytest.approx({"smpb_tt_ns": 0.44, "smpb_ss_cold_ns": 0.6,
-                                    "smpb_ff_hot_ns": 0.35}, abs=0.005)
+    assert delays == pytest.approx({"smpb_tt_ns": 0.45, "smpb_ss_cold_ns": 0.62,
+                                    "smpb_ff_hot_ns": 0.33}, abs=0.005)
 
 
 def test_global_switch_delay_without_a_corner_fails(tmp_path):
-    write_line_run(tmp_path, "tt", 0.44e-9)
-    write_line_run(tmp_path, "ff_hot", 0.35e-9)
+    write_line_run(tmp_path, "tt", 0.45e-9)
+    write_line_run(tmp_path, "ff_hot", 0.33e-9)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.global_switch_delays(tmp_path)

@@ -21,10 +21,10 @@ Cell k tracks while `sel[k]` is high and is read while `sel[k+3 mod 4]` is high.
 rising clock edge `smpb` rises first and opens the global switches, which freeze most of
 the held charge. The tracking cell's track request is latched while `smpb` is high, so its
 own clamp, which freezes the rest, opens only after `smpb` has risen, from the same clock
-path, and its `trk` falls after the clamp. The read gate of the
-cell that was read opens, `gp` and `gn` are shorted from the tenth to the twenty-third stage
-of the delay line, and the next cell's read gate closes after the short. The cell that was
-read is clamped before its input switch closes.
+path, and its `trk` falls after the clamp. The read gate of the cell that was read opens,
+`gp` and `gn` are shorted from the tenth to the twenty-third stage of the delay line, and
+the next cell's read gate closes after the short. The cell that was read is clamped before
+its input switch closes.
 
 The follower outputs are shorted together with the gates. A reset of the gates alone ended
 while the outputs were still slewing toward the common mode, and the followers' gate-source
